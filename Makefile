@@ -1,0 +1,24 @@
+# ══════════════════════════════════════════════════════════════════════════
+# Makefile
+# Build rules for the ALC
+# ══════════════════════════════════════════════════════════════════════════
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
+
+.PHONY: all cells clean
+
+all: cells
+
+cells: $(NETLISTS)
+
+# xschem needs its own folder under HOME even in batch mode
+build/cells/%.spice: cells/%.sch
+	@mkdir -p build/cells $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o build/cells -N $*.spice $< > build/cells/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || (echo "netlist of $* has no .subckt line"; exit 1)
+
+clean:
+	rm -rf build

@@ -1,0 +1,127 @@
+# ══════════════════════════════════════════════════════════════════════════
+# measure.py
+# Period, reading and power arithmetic for the benches
+# ══════════════════════════════════════════════════════════════════════════
+import math
+import sys
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ─── Waveform files ────────────────────────────────────────────────────────
+def read_wrdata(path, columns):
+    """Rows of an ngspice wrdata file written with wr_singlescale: time then columns."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}")
+    if lines and not _is_number(lines[0][0]):
+        lines = lines[1:]
+    if len(lines) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    time, values = [], [[] for _ in range(columns)]
+    for number, fields in enumerate(lines, 1):
+        if len(fields) != columns + 1 or not all(_is_number(f) for f in fields):
+            raise MeasureError(f"{path}: row {number} is not {columns + 1} numbers")
+        time.append(float(fields[0]))
+        for column in range(columns):
+            values[column].append(float(fields[column + 1]))
+    if any(b < a for a, b in zip(time, time[1:])):
+        raise MeasureError(f"{path}: time runs backwards")
+    return time, values
+
+
+def _is_number(text):
+    try:
+        return math.isfinite(float(text))
+    except ValueError:
+        return False
+
+
+# ─── Edges and periods ─────────────────────────────────────────────────────
+def crossings(time, value, level, edge="rise"):
+    """Interpolated times at which value passes level in the given direction."""
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"unknown edge {edge}")
+    found = []
+    for index in range(1, len(time)):
+        before, after = value[index - 1], value[index]
+        rising = before < level <= after
+        falling = before > level >= after
+        if (edge == "rise" and rising) or (edge == "fall" and falling):
+            share = (level - before) / (after - before)
+            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return found
+
+
+def mean_period(edges, ramps):
+    """Mean spacing of the last ramps + 1 edges."""
+    if len(edges) < ramps + 1:
+        raise MeasureError(f"{len(edges)} edges, {ramps + 1} needed")
+    chosen = edges[-(ramps + 1):]
+    return (chosen[-1] - chosen[0]) / ramps
+
+
+def average_between(time, value, start, stop):
+    """Trapezoidal mean of value over [start, stop]."""
+    if not start < stop:
+        raise MeasureError("empty averaging window")
+    total = 0.0
+    for index in range(1, len(time)):
+        left, right = max(time[index - 1], start), min(time[index], stop)
+        if right <= left:
+            continue
+        span = time[index] - time[index - 1]
+        a = value[index - 1] + (value[index] - value[index - 1]) * (left - time[index - 1]) / span
+        b = value[index - 1] + (value[index] - value[index - 1]) * (right - time[index - 1]) / span
+        total += 0.5 * (a + b) * (right - left)
+    if time[0] > start or time[-1] < stop:
+        raise MeasureError("averaging window outside the record")
+    return total / (stop - start)
+
+
+# ─── Figures ───────────────────────────────────────────────────────────────
+def reading_error_pct(trim_current, trim_period, current, period):
+    """Error of the reading G / T against the true current, G = I_trim * T_trim."""
+    for name, number in (("trim current", trim_current), ("trim period", trim_period),
+                         ("current", current), ("period", period)):
+        if not number > 0:
+            raise MeasureError(f"{name} must be positive, got {number}")
+    return 100.0 * (trim_current * trim_period / period / current - 1.0)
+
+
+def linearity_pct(period_low, period_high, ratio=2.0):
+    """Reading at the low current against 1/ratio of the reading at the high current."""
+    if not (period_low > 0 and period_high > 0):
+        raise MeasureError("periods must be positive")
+    return 100.0 * (ratio * period_high / period_low - 1.0)
+
+
+def relative_pct(value, reference):
+    if not reference > 0:
+        raise MeasureError("reference must be positive")
+    return 100.0 * (value / reference - 1.0)
+
+
+def worst_abs(values):
+    """Largest magnitude, so that a large negative error is never hidden."""
+    values = list(values)
+    if not values:
+        raise MeasureError("no values")
+    return max(abs(v) for v in values)
+
+
+def worst_signed(values):
+    """The value of largest magnitude, with its sign."""
+    values = list(values)
+    if not values:
+        raise MeasureError("no values")
+    return max(values, key=abs)
+
+
+def fail(message):
+    print(f"measure: {message}", file=sys.stderr)
+    sys.exit(1)

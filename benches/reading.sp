@@ -1,0 +1,62 @@
+* reading: trim at 27 C and 1.8 V, then readings at the row's supply and temperature
+* ══════════════════════════════════════════════════════════════════════════
+* reading.sp
+* Reading error after trim, ratios 128, 1 and 1/32
+* ══════════════════════════════════════════════════════════════════════════
+.param code = 0  test = 1  iph = 0  itst = 1n
+.include $ROOT/alc_core.spice
+.include $ROOT/benches/fixture.spice
+
+* temperature probe, so that the row's temperature can be restored after the trim
+btemp tprobe 0 v = temper
+rtemp tprobe 0 1meg
+
+* ramp preset 50 mV below threshold, so that a point costs about 1.1 ramps
+.ic v(ramp) = 0.45
+.save v(pulse) i(iphoto) i(itester)
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt = 9
+
+* row conditions
+op
+let row_vdd  = v(supply)
+let row_temp = v(tprobe)
+
+* trim in test mode at 27 C and 1.8 V, output mid-range at 3 nA
+alterparam vdd = 1.8
+alterparam test = 1
+alterparam iph = 0
+foreach k 0 7 12
+  alterparam code = $k
+  let trim = 3e-9 / 2^(7 - $k)
+  alterparam itst = $&trim
+  reset
+  option temp = 27
+  tran 1u 2.4m
+  wrdata trim_$k.txt v(pulse) i(iphoto) i(itester)
+  destroy all
+end
+
+* normal mode at both ends of each range
+alterparam vdd = $&row_vdd
+alterparam test = 0
+alterparam itst = 0
+foreach k 0 7 12
+  foreach end 2 4
+    alterparam code = $k
+    let photo = $end * 1e-9 / 2^(7 - $k)
+    alterparam iph = $&photo
+    reset
+    option temp = $&row_temp
+    let stop = 1.3 * 10e-12 * 0.55 / ($end * 1e-9)
+    tran 1u $&stop
+    wrdata normal_{$k}_{$end}.txt v(pulse) i(iphoto) i(itester)
+    destroy all
+  end
+end
+
+.endc
+.end

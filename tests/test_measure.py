@@ -1,0 +1,141 @@
+# ══════════════════════════════════════════════════════════════════════════
+# test_measure.py
+# Known-answer tests of the bench arithmetic
+# ══════════════════════════════════════════════════════════════════════════
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+
+
+def sawtooth(period, width, ramps, step=1e-6, high=0.5):
+    """Ramp to high over period - width, then a reset of width."""
+    time, ramp, pulse = [], [], []
+    t = 0.0
+    while t < period * ramps:
+        phase = t % period
+        rising = phase < period - width
+        ramp.append(high * phase / (period - width) if rising else 0.0)
+        pulse.append(0.0 if rising else 1.8)
+        time.append(t)
+        t += step
+    return time, ramp, pulse
+
+
+# ─── Edges and periods ─────────────────────────────────────────────────────
+def test_period_of_known_sawtooth():
+    time, _, pulse = sawtooth(1.25e-3, 3e-6, 5)
+    edges = measure.crossings(time, pulse, 0.9, "rise")
+    assert measure.mean_period(edges, 3) == pytest.approx(1.25e-3, rel=1e-4)
+
+
+def test_period_catches_factor_of_two():
+    time, _, pulse = sawtooth(2.5e-3, 3e-6, 5)
+    edges = measure.crossings(time, pulse, 0.9, "rise")
+    assert measure.mean_period(edges, 3) != pytest.approx(1.25e-3, rel=0.1)
+
+
+def test_rise_and_fall_are_distinct():
+    time, _, pulse = sawtooth(1e-3, 100e-6, 3)
+    rises = measure.crossings(time, pulse, 0.9, "rise")
+    falls = measure.crossings(time, pulse, 0.9, "fall")
+    assert rises[0] == pytest.approx(0.9e-3, abs=2e-6)
+    assert falls[0] == pytest.approx(1.0e-3, abs=2e-6)
+
+
+def test_too_few_edges_fail():
+    time, _, pulse = sawtooth(1e-3, 10e-6, 2)
+    edges = measure.crossings(time, pulse, 0.9, "rise")
+    with pytest.raises(measure.MeasureError):
+        measure.mean_period(edges, 4)
+
+
+def test_unknown_edge_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0, 1], [0, 1], 0.5, "both")
+
+
+# ─── Averages ──────────────────────────────────────────────────────────────
+def test_average_of_square_wave():
+    time = [0, 1, 1, 3, 3, 4]
+    value = [2, 2, 0, 0, 2, 2]
+    assert measure.average_between(time, value, 0, 4) == pytest.approx(1.0)
+    assert measure.average_between(time, value, 0, 1) == pytest.approx(2.0)
+
+
+def test_average_outside_record_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.average_between([0, 1], [1, 1], 0, 2)
+
+
+# ─── Figures ───────────────────────────────────────────────────────────────
+def test_reading_error_sign_and_size():
+    assert measure.reading_error_pct(1.6e-9, 1.0e-3, 1.6e-9, 1.0e-3) == pytest.approx(0.0)
+    assert measure.reading_error_pct(1.6e-9, 1.0e-3, 1.6e-9, 1.02e-3) == pytest.approx(-1.96, abs=0.01)
+    assert measure.reading_error_pct(1.6e-9, 1.0e-3, 0.8e-9, 2.0e-3) == pytest.approx(0.0)
+    assert measure.reading_error_pct(1.6e-9, 1.0e-3, 0.8e-9, 1.0e-3) == pytest.approx(100.0)
+
+
+def test_reading_error_refuses_zero():
+    with pytest.raises(measure.MeasureError):
+        measure.reading_error_pct(1.6e-9, 0.0, 1.6e-9, 1e-3)
+
+
+def test_linearity_known_answer():
+    assert measure.linearity_pct(2.0e-3, 1.0e-3) == pytest.approx(0.0)
+    assert measure.linearity_pct(2.0e-3, 1.01e-3) == pytest.approx(1.0)
+    assert measure.linearity_pct(1.98e-3, 1.0e-3) == pytest.approx(1.0101, abs=1e-3)
+
+
+def test_relative_sign():
+    assert measure.relative_pct(1.002, 1.0) == pytest.approx(0.2)
+    assert measure.relative_pct(0.998, 1.0) == pytest.approx(-0.2)
+
+
+def test_worst_abs_both_orders():
+    errors = [0.3, 0.5, -0.2, -0.4, -1.0, -4.0]
+    assert measure.worst_abs(errors) == pytest.approx(4.0)
+    assert measure.worst_abs(reversed(errors)) == pytest.approx(4.0)
+    assert measure.worst_abs([3.0, -1.0]) == pytest.approx(3.0)
+    assert measure.worst_abs([-1.0, 3.0]) == pytest.approx(3.0)
+
+
+def test_worst_signed_both_orders():
+    assert measure.worst_signed([0.5, -4.0]) == pytest.approx(-4.0)
+    assert measure.worst_signed([-4.0, 0.5]) == pytest.approx(-4.0)
+    assert measure.worst_signed([-1.0, 3.0]) == pytest.approx(3.0)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.worst_abs([])
+
+
+# ─── Files ─────────────────────────────────────────────────────────────────
+def test_read_wrdata(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" 0.0 0.1\n 1e-6 0.2\n 2e-6 0.3\n")
+    time, (value,) = measure.read_wrdata(str(path), 1)
+    assert time == [0.0, 1e-6, 2e-6]
+    assert value == [0.1, 0.2, 0.3]
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(str(tmp_path / "absent.txt"), 1)
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("0.0 0.1\n1e-6 nan\n2e-6 0.3\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(str(path), 1)
+    path.write_text("0.0 0.1\n1e-6\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(str(path), 1)
+    path.write_text("")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(str(path), 1)
