@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all cells clean
+.PHONY: all cells test convert clean
 
 all: cells
 
@@ -20,5 +20,12 @@ build/cells/%.spice: cells/%.sch
 	  -o build/cells -N $*.spice $< > build/cells/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || (echo "netlist of $* has no .subckt line"; exit 1)
 
+test:
+	python3 -m pytest -q tests
+
 clean:
 	rm -rf build
+
+convert:
+	@test -f benches/chip.sp || (echo "the chip bench is not built yet"; exit 1)
+	signoff sim signoff/alc.toml chip --corner tt

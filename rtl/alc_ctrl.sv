@@ -63,6 +63,10 @@ module alc_ctrl #(
   // code that was not asked for to the mirror.
   logic [5:0] setting_sync;
   logic [5:0] setting_prev;
+  logic       stable;
+  logic       ramps32_sync;
+  logic       test_mode_sync;
+  logic [3:0] test_code_sync;
 
   alc_sync #(.WIDTH(6)) setting_crossing (
     .clk   (clk),
@@ -75,6 +79,11 @@ module alc_ctrl #(
     if (!rst_sync_n) setting_prev <= 6'd0;
     else             setting_prev <= setting_sync;
   end
+
+  assign stable         = (setting_sync == setting_prev);
+  assign ramps32_sync   = setting_sync[5];
+  assign test_mode_sync = setting_sync[4];
+  assign test_code_sync = setting_sync[3:0];
 
   // ─── State ───────────────────────────────────────────────────────────────
   logic [3:0]  k,        k_next;
@@ -96,7 +105,6 @@ module alc_ctrl #(
   logic        n32_out_next;
 
   // ─── Next state ──────────────────────────────────────────────────────────
-  logic        stable;
   logic        ramps32_in;
   logic        test_mode_in;
   logic [3:0]  test_code_in;
@@ -109,10 +117,9 @@ module alc_ctrl #(
 
   always_comb begin
     // settings
-    stable       = (setting_sync == setting_prev);
-    ramps32_in   = stable ? setting_sync[5]   : n32_q;
-    test_mode_in = stable ? setting_sync[4]   : tm;
-    test_code_in = stable ? setting_sync[3:0] : tcode_q;
+    ramps32_in   = stable ? ramps32_sync   : n32_q;
+    test_mode_in = stable ? test_mode_sync : tm;
+    test_code_in = stable ? test_code_sync : tcode_q;
     mode_change  = (test_mode_in != tm) || (test_code_in != tcode_q);
     forced       = (test_code_in > K_MAX) ? K_MAX : test_code_in;
 

@@ -1,0 +1,134 @@
+.. ═════════════════════════════════════════════════════════════════════════
+.. design_review.rst
+.. Findings of the plan review and their runs
+.. ═════════════════════════════════════════════════════════════════════════
+
+Design review
+=============
+
+1. Findings
+-----------
+
+The plan was reviewed by hand calculation before any circuit work, and the
+plan was then fixed. The table below gives each failing case, its severity,
+the fix, and the run that covers it. A run marked "not run yet" has no
+result in this repository, and its case stays on the open list in
+``signoff/pending`` under ``review_runs``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Run and status
+   * - 1
+     - A 100 um2 unit gives a ratio sigma of 2.5 to 3.1% at k = 7, where one
+       input unit faces one output unit.
+     - serious
+     - About 320 um2 of gate per unit, sized from a 30-sample run.
+     - Ratio bench, 30 samples at k = 0, 6, 7, 8, tt and ss_cold. Not run yet.
+   * - 2
+     - Eight minimum p+ diffusions on ``in`` leak about 0.5 pA at ff, 70 C,
+       so the 16 pA reading falls 3.3% after a 27 C trim.
+     - serious
+     - Every p+ diffusion on ``in`` and ``ramp`` is paired with an n+
+       diffusion of matching leakage. Net budget 40 fA into ``in``.
+     - Leakage operating point at ff_hot, k = 0 and 12, then the linearity
+       row. Not run yet.
+   * - 3
+     - One switch per bank lets 126 unused output units leak into a ramp fed
+       by 3.2 nA at k = 6.
+     - serious
+     - Each group has its own series switch, off when the group is unused.
+     - Leakage operating point at every k, output at 0.25 V and 0.5 V.
+       Not run yet.
+   * - 4
+     - The accuracy budget summed to 1.6%, not 1.2%, giving 2.4% with
+       quantisation.
+     - moderate
+     - The budget is a linear sum held to 1.2%.
+     - Reading rows at ss_cold and ff_hot. Bench written, no figure yet.
+   * - 5
+     - A first stage with a gain of 200 to 350 clamps before the crossing
+       and needs 8 to 14 us to slew back at ss_cold.
+     - serious
+     - First-stage gain of about 30 at most. The reset bench starts 50 mV
+       below threshold and prints the comparator delay apart.
+     - Reset row at ss_cold. Not run yet.
+   * - 6
+     - A 100-clock timeout sits 2% above the 98-clock period at 16 pA,
+       k = 0, ss_cold.
+     - serious
+     - Timeout of 128 clocks.
+     - 16 pA, k = 0 period at ss_cold over 30 samples. Not run yet.
+   * - 7
+     - Chip inputs of 1.6 nA and 12 nA sit on window edges, and a 12 ms
+       run ends before the first valid result.
+     - serious
+     - Inputs of 0.9 nA (ends at k = 6) and 15 nA (ends at k = 9), run
+       until the first valid result.
+     - Chip bench at three corners. Not built yet.
+   * - 8
+     - Stepping k from 1 to 0 couples 23 to 66 fC onto the common gate, so
+       the first result reads 1.4 to 4.7% high.
+     - serious
+     - Hold-off of H(k) ramps after each change of k or mode, set by a
+       settling bench. ``pd`` parks on a replica unit in test mode.
+     - Settling transient from k = 1 to 0 and back at ss_cold and ff_hot.
+       Not run yet.
+   * - 9
+     - Changing ramps32 or test mode during a conversion gives a count of
+       the wrong N.
+     - moderate
+     - The three inputs are latched at the start of a conversion, a change
+       abandons it, and ``n32`` reports N.
+     - Logic cases in Icarus. Not run yet.
+   * - 10
+     - The reading bench alone costs about 240 CPU minutes.
+     - moderate
+     - Mismatch at tt only, ramps preset 50 mV below threshold.
+     - Wall time of each bench in the first CI run. Not run yet.
+
+2. Cases of the second review
+-----------------------------
+
+The second review worked three cases through the plan by reading alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Run and status
+   * - 11
+     - After power-up or darkness the common gate recovers slowly, and the
+       first period inside the window comes at about 65% of the settled
+       current, so the first valid result reads about 30% low at 16 pA.
+     - serious
+     - The hold-off restarts at every timeout and every out-of-window
+       period, and H(k) covers about six time constants from the window
+       edge.
+     - Logic case of a slowly settling period in Icarus, and power-up and
+       dark-to-16 pA transients. Not run yet.
+   * - 12
+     - A reading that is 4% low passes a row with max = 2 if the figure
+       is the signed maximum or the worst value with its sign.
+     - serious
+     - ``reading.error_pct`` is the largest absolute error of the six
+       points. The signed worst is printed apart.
+     - Known-answer test with a dominant negative error in
+       ``tests/test_measure.py``. Passes.
+   * - 13
+     - A test pin tied to ground puts about 1.5 V across the off switches
+       at ff, 70 C, 1.98 V, which can leak 0.16 pA into ``in``.
+     - serious
+     - In normal mode the test pin is tied to vss through 100 ohm in every
+       bench, as a board would tie it.
+     - Linearity, reading and leakage benches with the pin tied. Benches
+       written, no figure yet.
