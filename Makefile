@@ -6,9 +6,11 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all cells test convert clean
+RTL      := $(wildcard rtl/*.sv)
 
-all: cells
+.PHONY: all cells logic test convert clean
+
+all: cells logic
 
 cells: $(NETLISTS)
 
@@ -19,6 +21,13 @@ build/cells/%.spice: cells/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o build/cells -N $*.spice $< > build/cells/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || (echo "netlist of $* has no .subckt line"; exit 1)
+
+# the chip bench runs the control in ngspice's d_cosim through Icarus
+logic: build/rtl/chip_logic.vvp
+
+build/rtl/chip_logic.vvp: $(RTL) benches/chip_logic.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -s chip_logic -o $@ $(RTL) benches/chip_logic.sv
 
 test:
 	python3 -m pytest -q tests

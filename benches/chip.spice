@@ -1,0 +1,66 @@
+* ══════════════════════════════════════════════════════════════════════════
+* chip.spice
+* Whole ALC with its conversion control in d_cosim
+* ══════════════════════════════════════════════════════════════════════════
+* Set by the deck: parameter iph, and the models logic_in, control and
+* logic_out, which need the supply and the path of the compiled logic.
+
+* ─── Supply ────────────────────────────────────────────────────────────────
+vsupply  supply  0       {vdd}
+rsupply  supply  vdd     2
+csupply  vdd     0       100p
+
+* ─── Photodiode and test pin ───────────────────────────────────────────────
+iphoto   pd      0       {iph}
+cphoto   pd      0       2p
+* unused test pin tied to vss, as a board would
+rtie     itest   0       100
+ctester  itest   0       5p
+
+* ─── Reference and bias ────────────────────────────────────────────────────
+vrefsrc  refsrc  0       0.5
+rref     refsrc  vref    10k
+cref     vref    0       10p
+ibench   ibias   0       5n
+cbench   ibias   0       1p
+
+* ─── Clock and reset from the microcontroller ──────────────────────────────
+* 32.768 kHz with 20 ns edges. Reset falls at 1 us, because the Verilog
+* takes its asynchronous reset from an edge, and is released at 100 us.
+vclk     clk_a   0       pulse(0 {vdd} 10u 20n 20n 15.2588u 30.5176u)
+vrst     rst_a   0       pwl(0 {vdd} 1u {vdd} 1.02u 0 100u 0 100.02u {vdd})
+
+* ─── Conversion control ────────────────────────────────────────────────────
+* Inputs switch at half the supply, with no unknown band: an unknown on the
+* way up reads as a second rising edge. Outputs have the edges of a small
+* cell, then 2k of driver and wire to the select drivers.
+ain   [clk_a rst_a pulse] [clk_d rst_d pulse_d] logic_in
+
+alogic [clk_d rst_d pulse_d]
++ [si4_d si3_d si2_d si1_d si0_d so6_d so5_d so4_d so3_d so2_d so1_d so0_d tm_d done_d]
++ control
+
+aout  [si4_d si3_d si2_d si1_d si0_d so6_d so5_d so4_d so3_d so2_d so1_d so0_d tm_d done_d]
++ [dsi4 dsi3 dsi2 dsi1 dsi0 dso6 dso5 dso4 dso3 dso2 dso1 dso0 dtm done]
++ logic_out
+
+.param rdrive = 2k
+rsi4 dsi4 seli4 {rdrive}
+rsi3 dsi3 seli3 {rdrive}
+rsi2 dsi2 seli2 {rdrive}
+rsi1 dsi1 seli1 {rdrive}
+rsi0 dsi0 seli0 {rdrive}
+rso6 dso6 selo6 {rdrive}
+rso5 dso5 selo5 {rdrive}
+rso4 dso4 selo4 {rdrive}
+rso3 dso3 selo3 {rdrive}
+rso2 dso2 selo2 {rdrive}
+rso1 dso1 selo1 {rdrive}
+rso0 dso0 selo0 {rdrive}
+rtm  dtm  tm    {rdrive}
+
+* ─── Core ──────────────────────────────────────────────────────────────────
+xcore vdd 0 pd itest vref ibias seli4 seli3 seli2 seli1 seli0
++ selo6 selo5 selo4 selo3 selo2 selo1 selo0 tm ramp pulse alc_core
+* logic input pin of sky130_fd_sc_hd plus its wire
+cpulse pulse 0 5f
