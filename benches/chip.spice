@@ -64,3 +64,7 @@ xcore vdd 0 pd itest vref ibias seli4 seli3 seli2 seli1 seli0
 + selo6 selo5 selo4 selo3 selo2 selo1 selo0 tm ramp pulse alc_core
 * logic input pin of sky130_fd_sc_hd plus its wire
 cpulse pulse 0 5f
+
+* The one-shot's latch and delays also balance at mid-rail, and the solver
+* can settle there at ff_hot, so the operating point holds it idle.
+.ic v(xcore.xpulse.fire) = 0

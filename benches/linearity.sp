@@ -8,7 +8,7 @@
 .include $ROOT/benches/fixture.spice
 
 .ic v(ramp) = 0.45
-.save v(pulse) i(iphoto) i(itester)
+.save v(pulse) @iphoto[current] @itester[current]
 
 .control
 set wr_singlescale
@@ -16,12 +16,12 @@ set wr_vecnames
 option numdgt = 9
 
 tran 1u 3.6m
-wrdata low.txt v(pulse) i(iphoto) i(itester)
+wrdata low.txt v(pulse) @iphoto[current] @itester[current]
 destroy all
 
 alterparam iph = 32p
 reset
 tran 1u 1.8m
-wrdata high.txt v(pulse) i(iphoto) i(itester)
+wrdata high.txt v(pulse) @iphoto[current] @itester[current]
 .endc
 .end

@@ -13,7 +13,7 @@ rtemp tprobe 0 1meg
 
 * ramp preset 50 mV below threshold, so that a point costs about 1.1 ramps
 .ic v(ramp) = 0.45
-.save v(pulse) i(iphoto) i(itester)
+.save v(pulse) @iphoto[current] @itester[current]
 
 .control
 set wr_singlescale
@@ -36,7 +36,7 @@ foreach k 0 7 12
   reset
   option temp = 27
   tran 1u 2.4m
-  wrdata trim_$k.txt v(pulse) i(iphoto) i(itester)
+  wrdata trim_$k.txt v(pulse) @iphoto[current] @itester[current]
   destroy all
 end
 
@@ -53,7 +53,7 @@ foreach k 0 7 12
     option temp = $&row_temp
     let stop = 1.3 * 10e-12 * 0.55 / ($end * 1e-9)
     tran 1u $&stop
-    wrdata normal_{$k}_{$end}.txt v(pulse) i(iphoto) i(itester)
+    wrdata normal_{$k}_{$end}.txt v(pulse) @iphoto[current] @itester[current]
     destroy all
   end
 end

@@ -8,7 +8,7 @@
 .include $ROOT/benches/fixture.spice
 
 .ic v(ramp) = 0.45
-.save v(pulse) i(iphoto) i(itester)
+.save v(pulse) @iphoto[current] @itester[current]
 
 .control
 set wr_singlescale
@@ -16,7 +16,7 @@ set wr_vecnames
 option numdgt = 9
 
 tran 1u 2.4m
-wrdata normal.txt v(pulse) i(iphoto) i(itester)
+wrdata normal.txt v(pulse) @iphoto[current] @itester[current]
 destroy all
 
 * photodiode still lit while the tester forces its current
@@ -24,6 +24,6 @@ alterparam test = 1
 alterparam itst = 1.6n
 reset
 tran 1u 2.4m
-wrdata forced.txt v(pulse) i(iphoto) i(itester)
+wrdata forced.txt v(pulse) @iphoto[current] @itester[current]
 .endc
 .end
