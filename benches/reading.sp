@@ -13,17 +13,20 @@ rtemp tprobe 0 1meg
 
 * ramp preset 50 mV below threshold, so that a point costs about 1.1 ramps
 .ic v(ramp) = 0.45
-.save v(pulse) @iphoto[current] @itester[current]
+.save v(pulse) @iphoto[current] @itester[current] v(supply) v(tprobe)
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt = 9
 
-* row conditions
+* row conditions, kept as variables because destroy takes the vectors
 op
 let row_vdd  = v(supply)
 let row_temp = v(tprobe)
+set row_vdd  = "$&row_vdd"
+set row_temp = "$&row_temp"
+destroy all
 
 * trim in test mode at 27 C and 1.8 V, output mid-range at 3 nA
 alterparam vdd = 1.8
@@ -36,12 +39,12 @@ foreach k 0 7 12
   reset
   option temp = 27
   tran 1u 2.4m
-  wrdata trim_$k.txt v(pulse) @iphoto[current] @itester[current]
+  wrdata trim_{$k}.txt v(pulse) @iphoto[current] @itester[current]
   destroy all
 end
 
 * normal mode at both ends of each range
-alterparam vdd = $&row_vdd
+alterparam vdd = $row_vdd
 alterparam test = 0
 alterparam itst = 0
 foreach k 0 7 12
@@ -50,7 +53,7 @@ foreach k 0 7 12
     let photo = $end * 1e-9 / 2^(7 - $k)
     alterparam iph = $&photo
     reset
-    option temp = $&row_temp
+    option temp = $row_temp
     let stop = 1.3 * 10e-12 * 0.55 / ($end * 1e-9)
     tran 1u $&stop
     wrdata normal_{$k}_{$end}.txt v(pulse) @iphoto[current] @itester[current]

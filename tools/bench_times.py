@@ -8,7 +8,9 @@ import os
 import sys
 
 # A run's time is taken from the deck's write to the log's last write, so it
-# leaves out the queueing between runs.
+# leaves out the queueing between runs. Command benches write decks of their
+# own, such as the chip bench's two runs.
+DECKS = [("run.sp", "run.log"), ("chip.sp", "chip.log")]
 
 
 def main(report_path):
@@ -20,12 +22,13 @@ def main(report_path):
     folder = os.path.join(os.path.dirname(report_path), "spec")
     totals = collections.defaultdict(lambda: [0, 0.0])
     for root, _, files in os.walk(folder):
-        if "run.sp" in files and "run.log" in files:
-            bench = os.path.relpath(root, folder).split(os.sep)[0]
-            start = os.path.getmtime(os.path.join(root, "run.sp"))
-            stop = os.path.getmtime(os.path.join(root, "run.log"))
-            totals[bench][0] += 1
-            totals[bench][1] += max(0.0, stop - start)
+        for deck, log in DECKS:
+            if deck in files and log in files:
+                bench = os.path.relpath(root, folder).split(os.sep)[0]
+                start = os.path.getmtime(os.path.join(root, deck))
+                stop = os.path.getmtime(os.path.join(root, log))
+                totals[bench][0] += 1
+                totals[bench][1] += max(0.0, stop - start)
     print(f"spec check: {spec['seconds']:.0f} s of wall time")
     print(f"{'bench':<14}{'runs':>6}{'cpu_min':>10}")
     for bench, (runs, seconds) in sorted(totals.items()):
