@@ -1,3 +1,4 @@
+* ratio: mirror copy ratio at one range code, output at 0.25 V
 * ══════════════════════════════════════
 * ratio.sp
 * Mirror copy ratio at one range code
@@ -58,17 +59,31 @@ viin   iin_ref   0  {iin}
 
 .control
 set num_threads=1
-save v(in) i(vout) v(gain_ref) v(iin_ref)
+save v(in) i(vout) v(gain_ref) v(iin_ref) v(xmirror.odd)
 op
-let iout  = i(vout)
+let iout    = i(vout)
 let iout_na = iout * 1e9
-let error = 100 * ((iout / v(iin_ref)) / v(gain_ref) - 1)
+let error   = 100 * ((iout / v(iin_ref)) / v(gain_ref) - 1)
 if iout <= 0
   echo "ratio bench: no output current"
   quit 1
 end
-echo "vin = $&v(in)"
-echo "iout_na = $&iout_na"
-echo "error_pct = $&error"
+set vin       = "$&v(in)"
+set iout_na   = "$&iout_na"
+set error     = "$&error"
+set drain_out = "$&v(xmirror.odd)"
+
+* The unit switch cascodes the output units, so their drains sit about a
+* threshold above ground while the input drains sit at v(in). The second
+* point holds the output at v(in) to show the error this difference makes.
+alter vout dc = $vin
+op
+let matched = 100 * ((i(vout) / v(iin_ref)) / v(gain_ref) - 1)
+
+echo "vin = $vin"
+echo "iout_na = $iout_na"
+echo "error_pct = $error"
+echo "drain_out = $drain_out"
+echo "error_matched_pct = $&matched"
 .endc
 .end

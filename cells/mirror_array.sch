@@ -20,8 +20,9 @@ T {Unit: two stacked 8/20 pfets, 320 um2 of gate
 for 1.5% ratio sigma at k = 7} -400 -200 0 0 0.25 0.25 {}
 T {Unit switch 1/1 pfet, its gate at 0 V
 cascodes the output units} -400 -140 0 0 0.25 0.25 {}
-T {Group gates 0.42/4, equal p and n width
-so their junctions cancel on in and out} -400 -80 0 0 0.25 0.25 {}
+T {Group gates are 4 long with 0.42 n gates. The input p gates are
+0.52 wide, so that at ff and 70 C their p+ junction feeds in as much
+as the n+ junction draws. Equal widths left 6 fA a gate} -400 -80 0 0 0.25 0.25 {}
 T {input side, diode connected through its own switches} 0 -260 0 0 0.3 0.3 {}
 T {always on} -60 -120 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MIDT L=20 W=8 nf=1 mult=1
@@ -45,7 +46,7 @@ C {devices/lab_pin.sym} 20 270 0 0 {name=l9 sig_type=std_logic lab=igd}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l10 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l11 sig_type=std_logic lab=idd}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l12 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 450 0 0 {name=MIDP L=4 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 450 0 0 {name=MIDP L=4 W=0.52 nf=1 mult=1
 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'"
 nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 420 0 0 {name=l13 sig_type=std_logic lab=in}
@@ -81,7 +82,7 @@ C {devices/lab_pin.sym} 420 270 0 0 {name=l29 sig_type=std_logic lab=ig0}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l30 sig_type=std_logic lab=seli_n[0]}
 C {devices/lab_pin.sym} 420 330 0 0 {name=l31 sig_type=std_logic lab=id0}
 C {devices/lab_pin.sym} 420 300 0 0 {name=l32 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 400 450 0 0 {name=MI0P L=4 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 400 450 0 0 {name=MI0P L=4 W=0.52 nf=1 mult=1
 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'"
 nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 420 0 0 {name=l33 sig_type=std_logic lab=in}
@@ -117,7 +118,7 @@ C {devices/lab_pin.sym} 820 270 0 0 {name=l49 sig_type=std_logic lab=ig1}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l50 sig_type=std_logic lab=seli_n[1]}
 C {devices/lab_pin.sym} 820 330 0 0 {name=l51 sig_type=std_logic lab=id1[1:0]}
 C {devices/lab_pin.sym} 820 300 0 0 {name=l52 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 800 450 0 0 {name=MI1P L=4 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 800 450 0 0 {name=MI1P L=4 W=0.52 nf=1 mult=1
 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'"
 nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 420 0 0 {name=l53 sig_type=std_logic lab=in}
@@ -153,7 +154,7 @@ C {devices/lab_pin.sym} 1220 270 0 0 {name=l69 sig_type=std_logic lab=ig2}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l70 sig_type=std_logic lab=seli_n[2]}
 C {devices/lab_pin.sym} 1220 330 0 0 {name=l71 sig_type=std_logic lab=id2[3:0]}
 C {devices/lab_pin.sym} 1220 300 0 0 {name=l72 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 450 0 0 {name=MI2P L=4 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1200 450 0 0 {name=MI2P L=4 W=0.52 nf=1 mult=1
 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'"
 nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 420 0 0 {name=l73 sig_type=std_logic lab=in}
@@ -189,7 +190,7 @@ C {devices/lab_pin.sym} 1620 270 0 0 {name=l89 sig_type=std_logic lab=ig3}
 C {devices/lab_pin.sym} 1580 300 0 0 {name=l90 sig_type=std_logic lab=seli_n[3]}
 C {devices/lab_pin.sym} 1620 330 0 0 {name=l91 sig_type=std_logic lab=id3[7:0]}
 C {devices/lab_pin.sym} 1620 300 0 0 {name=l92 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 450 0 0 {name=MI3P L=4 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1600 450 0 0 {name=MI3P L=4 W=0.52 nf=1 mult=1
 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'"
 nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 420 0 0 {name=l93 sig_type=std_logic lab=in}
@@ -225,7 +226,7 @@ C {devices/lab_pin.sym} 2020 270 0 0 {name=l109 sig_type=std_logic lab=ig4}
 C {devices/lab_pin.sym} 1980 300 0 0 {name=l110 sig_type=std_logic lab=seli_n[4]}
 C {devices/lab_pin.sym} 2020 330 0 0 {name=l111 sig_type=std_logic lab=id4[15:0]}
 C {devices/lab_pin.sym} 2020 300 0 0 {name=l112 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 450 0 0 {name=MI4P L=4 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2000 450 0 0 {name=MI4P L=4 W=0.52 nf=1 mult=1
 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'"
 nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 420 0 0 {name=l113 sig_type=std_logic lab=in}

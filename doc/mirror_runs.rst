@@ -1,0 +1,267 @@
+.. ═════════════════════════════════════════════════════════════════════════
+.. mirror_runs.rst
+.. Ratio, leakage and slow-ramp runs of the mirror
+.. ═════════════════════════════════════════════════════════════════════════
+
+Mirror array runs
+=================
+
+The mirror array holds 160 units on the common gate ``in``, 32 on the input
+side and 128 on the output side. A unit is two stacked 8/20 pfet_01v8
+devices and a 1/1 pfet unit switch whose gate sits at 0 V when the unit is
+selected. Each group of units reaches ``in`` or ``out`` through its own
+transmission gate (4 um long), off whenever the group is unused. The input
+switch joins ``pd`` to ``in`` in normal mode and blocks the test pin with two
+gates in series. Every figure below comes from the schematic netlists of
+``make cells``, through ``signoff sim`` unless a section says otherwise.
+
+1. Copy-ratio spread
+--------------------
+
+The ratio bench holds the output at 0.25 V and feeds the input with the
+current that gives 3 nA out at the selected code. The runs were
+``signoff sim signoff/alc.toml ratio --corner tt`` and the same at
+``--corner ss_cold``, 30 mismatch samples a code with seeds 1 to 30. The
+table gives the mean and the sample standard deviation of ``error_pct``
+over the 30 run logs of each code.
+
+====  =========  ==========  =========  ==========
+k     tt mean %  tt sigma %  ss mean %  ss sigma %
+====  =========  ==========  =========  ==========
+0     +1.87      0.76        +0.36      0.76
+1     +1.58      0.70        +0.10      0.69
+2     +1.35      0.65        -0.04      0.63
+3     +1.05      0.60        -0.11      0.59
+4     +0.73      0.58        -0.14      0.59
+5     +0.36      0.53        -0.19      0.54
+6     +0.01      0.63        -0.24      0.66
+7     -0.13      0.77        -0.18      0.82
+8     -0.09      0.71        -0.14      0.76
+9     -0.12      0.67        -0.17      0.71
+10    -0.06      0.61        -0.11      0.66
+11    -0.08      0.58        -0.13      0.62
+12    -0.06      0.61        -0.12      0.65
+====  =========  ==========  =========  ==========
+
+The largest sigma is 0.77% at tt and 0.82% at ss_cold, both at k = 7,
+where one input unit faces one output unit. The ratio_sigma row allows 2%.
+At k = 0, 6 and 8 the sigma lies between 0.63% and 0.76%. The 320 um2 unit
+therefore holds the sigma well under the 1.5% set in the ALC architecture
+plan, section 4.
+
+2. Systematic gain at low codes
+-------------------------------
+
+The mean error of about +2% at k = 0 (tt) is a drain-voltage difference
+between the two sides of the mirror. The unit switch of a selected output
+unit has its gate at 0 V, so it cascodes the unit and holds the unit's
+drain about a threshold above ground, whatever the ramp does. The input
+units are diode connected, so their drains sit at ``v(in)``. At k = 0 the
+input carries 23 pA and ``v(in)`` is highest, so the output units see
+0.36 V more drain-source voltage than the input unit at tt. The ratio bench
+prints the output units' drain voltage (``drain_out``) and repeats the
+point with the output held at ``v(in)`` (``error_matched_pct``). The table
+below is from ``signoff sim signoff/alc.toml ratio --corner
+tt,ss_cold,ff_hot --samples 0 --at code=0,6,7,8,12`` and shows k = 0.
+
+=======  ========  ===========  =========  ==================
+Corner   v(in) V   drain_out V  error %    error, matched %
+=======  ========  ===========  =========  ==================
+tt       1.118     0.753        +2.00      +0.007
+ss_cold  0.868     0.788        +0.49      -0.008
+ff_hot   1.402     0.689        +3.37      -0.015
+=======  ========  ===========  =========  ==================
+
+With the drains matched, the error falls below 0.05% at every code and
+corner of that run. The gain is about 5% for each volt of drain
+difference. A trim at 27 C and 1.8 V removes it at that point only,
+because ``v(in)`` follows the supply while the output drains do not. The
+table below is from ``signoff sim signoff/alc.toml ratio --corner tt
+--samples 0 --at code=0,6,7,12 --at vdd=1.62,1.8,1.98``.
+
+====  ==============  =============  ==============
+k     1.62 V error %  1.8 V error %  1.98 V error %
+====  ==============  =============  ==============
+0     +1.18           +2.00          +2.82
+6     +0.01           +0.26          +1.06
+7     +0.01           +0.07          +0.70
+12    +0.01           +0.08          +0.74
+====  ==============  =============  ==============
+
+At k = 0 the error moves by 0.82% between 1.8 V and either end of the
+supply range, against the 0.20% that the accuracy budget (ALC
+architecture plan, section 4) allows for output conductance over the
+supply. This is open (section 6.6).
+
+3. Leakage into ``in`` and ``ramp``
+-----------------------------------
+
+The leakage bench takes an operating point of select_driver, input_switch
+and mirror_array, wired as in the core, in normal mode with the test pin
+tied to vss through 100 ohm. A first point finds the diode voltage with
+the photocurrent at the bottom of the range (16 pA at k = 0, doubling with
+each code). The photocurrent is then set to zero and ``in`` is held at that
+voltage, with the output held at 0 V, 0.25 V and 0.5 V in turn. The mirror
+current leaves each side through the transmission gates of the selected
+groups, so the bench subtracts their channel currents from the current of
+the holding source. What remains is the current that reaches the node by
+any other path (``in_fa``, ``out_fa_000``, ``out_fa_025`` and
+``out_fa_050``, in fA, positive into the node). Junction leakage inside a
+selected unit and at its own switch is matched on both sides and is left
+in the unit.
+
+The table below is from ``signoff sim signoff/alc.toml leakage --corner
+ff_hot --at code=0,1,2,3,4,5,6,7,8,9,10,11,12`` on the final netlists. The
+budgets are 40 fA net into ``in`` at 16 pA (k = 0) and 2 pA into ``ramp``
+at any k.
+
+====  ========  =========  ============  ============  ============
+k     v(in) V   in fA      out fA 0 V    out fA 0.25   out fA 0.5
+====  ========  =========  ============  ============  ============
+0     1.418     +2.1       +541          -31           -36
+1     1.389     +3.4       +1674         +42           -28
+2     1.359     +3.7       +2807         +114          -20
+3     1.329     +4.3       +3938         +187          -12
+4     1.296     +4.8       +5062         +260          -4
+5     1.261     +5.8       +6024         +333          +4
+6     1.224     +6.0       +6963         +405          +12
+7     1.183     +7.6       +7884         +478          +19
+8     1.183     +7.1       +7884         +478          +19
+9     1.183     +7.1       +7884         +478          +19
+10    1.183     +7.6       +7884         +478          +19
+11    1.183     +9.2       +7884         +478          +19
+12    1.183     +11.2      +7884         +478          +19
+====  ========  =========  ============  ============  ============
+
+The ``in`` budget is met at every code. The ``ramp`` budget is met at
+0.25 V and 0.5 V, but not just after a reset: with the ramp at 0 V each
+unused output group adds about 1.1 pA, and at k = 7 to 12 the seven unused
+groups give 7.9 pA. The same bench at tt and ss_cold (same command with
+``--corner tt`` and ``--corner ss_cold``) gives 3.9 pA and 5.7 pA at 0 V
+for k = 7 to 12, so this leakage does not come from junctions. Section 6.5
+gives its cause. A hand run of the leakage deck at ff_hot and k = 12, with
+the output at 0, 0.05, 0.1, 0.25 and 0.5 V, gives 7.9, 3.3, 1.7, 0.48 and
+0.02 pA. The trapezoid mean over a ramp from 0 to 0.5 V is 1.3 pA, which
+is 0.06% of 2 nA.
+
+4. Period at 16 pA and the timeout
+----------------------------------
+
+The period16 bench runs the whole core at k = 0 with 16 pA from the
+photodiode, presets the ramp to 0.45 V, and measures two whole periods
+after the first pulse from the rising edges of ``pulse``. The table below
+is from ``signoff sim signoff/alc.toml period16 --corner ss_cold --samples
+30``. The configuration accepted ``--samples 30`` for this bench.
+
+==============  =======  =======  =======  =======
+Figure          Least    Mean     Most     Sigma
+==============  =======  =======  =======  =======
+period, us      2677     2883     3052     88
+period, clocks  87.7     94.5     100.0    2.9
+==============  =======  =======  =======  =======
+
+The slowest sample takes 100.0 clocks, so the 128-clock timeout keeps a
+margin of 28%. The two periods of each sample agree within 0.04%. The
+typical corner without mismatch (``--corner tt --samples 0``) gives
+2525 us, or 82.7 clocks. The slow corner without mismatch
+(``--corner ss_cold --samples 0``) gives no third pulse and fails, as
+section 6.7 records.
+
+5. Diffusions on ``in`` and ``ramp``
+------------------------------------
+
+The counts below are taken from the cell netlists of ``make cells`` and
+from ``alc_core.spice``. Every device is 4 um long unless the table says
+otherwise. In normal mode ``pd`` is joined to ``in``, so its diffusions
+count with ``in``. The table lists each node with its p+ diffusions (in
+an n-well at vdd, leaking into the node) and its n+ diffusions (in the
+substrate, leaking out of it).
+
+=========  ===============================  ================================
+Node       p+ (W in um)                     n+ (W in um)
+=========  ===============================  ================================
+``in``     8 x 0.52: six group gates and    8 x 0.42: the matching n gates
+           two input-switch gates
+``pd``     2 x 0.52: photodiode and park    2 x 0.42: the matching n gates
+           gates
+``ramp``   8 x 0.42: output group gates.    8 x 0.42: output group gates.
+           2 x 1.0: the balance device of   1 x 2.0: the reset switch
+           the reset switch (L = 0.5)       (L = 1)
+=========  ===============================  ================================
+
+A selected input group also joins its group node to ``in``. That node holds
+one p+ diffusion of 1 um for each unit switch in the group, and the group
+gate's own 0.52 p+ and 0.42 n+ diffusions. The unit-switch diffusions are
+matched by the same diffusions on the output side. The comparator input
+and the MIM capacitor add no diffusion to ``ramp``. The device currents of a
+hand run of the leakage deck at ff_hot and k = 0, with ``in`` at 1.42 V,
+give 72.6 fA out of ``in`` for each 0.42 n+ diffusion, 72.8 fA into it for
+each 0.52 p+ diffusion and 66.2 fA for a 0.42 p+ diffusion.
+
+6. Design notes
+---------------
+
+The attempts in notes 6.1 and 6.2 were run by hand with the final leakage
+deck at ff_hot, on copies of the cell netlists with each change applied.
+
+6.1 The grounded test pin drew 0.7 pA from ``in``
+  The netlists as first drawn gave -761 fA into ``in`` at k = 0, against
+  40 fA. The n gate of the outer test-pin switch has 0 V on its
+  gate and its source (the test pin, tied to vss) and about 1.4 V across
+  it, and leaked 674 fA. Its inner node was held at ``pd`` in normal mode,
+  so that current was drawn from ``in``. Lengthening both outer gates to
+  20 um, the kit's longest, gave -263 fA. The inner node is now held on the
+  replica unit, which supplies the leakage and settles about 0.2 V above
+  ``in`` at ff_hot, where it keeps both inner gates off. That gave -63 fA.
+
+6.2 Equal-width transmission gates left 6 fA a gate
+  After note 6.1 the remaining -63 fA came from the gates on ``in`` and
+  ``pd``. At ff and 70 C a 0.42 n+ diffusion at 1.4 V leaks 72.6 fA and a
+  0.42 p+ diffusion only 66.2 fA. The p gates on ``in`` and ``pd`` (six in
+  the mirror, three in the input switch) are now 0.52 wide, which leak
+  72.8 fA. That gave +2.1 fA at k = 0 and +11.2 fA at k = 12 (section 3).
+  The ratio runs of section 1 gave the same means and sigmas, within
+  0.01%, before and after this change.
+
+6.3 A flat 16 pA at every code gives no diode voltage
+  With 16 pA at k = 12 the first point put ``in`` at 1.94 V at ff_hot,
+  because the junction leakage inside the 32 selected input units, about
+  1.1 pA each, exceeds 16 pA. The bench now uses the bottom of each range,
+  16 pA times 2 to the power k, so that the output carries 2 nA at every
+  code.
+
+6.4 One unit's current times the unit count was not the mirror current
+  The first bench subtracted the default unit's current times the number of
+  selected units. Above k = 8 the group gates carry up to 32 nA and their
+  drops move the drains of the grouped units, which gave -20.7 pA at
+  k = 12. The bench now subtracts the channel currents of the selected group
+  gates.
+
+6.5 Unused output groups leak into the ramp near 0 V (open)
+  At k = 7 and ss_cold each unused output p gate, with vdd on its gate and
+  the ramp at 0 V on its diffusion, carries 0.82 pA of gate-induced leakage
+  into the ramp (from the device currents of the leakage deck, run by hand).
+  At ff_hot the n gates of the unused groups add subthreshold leakage from
+  their floating group nodes. Two changes were tried by hand on copies of
+  the netlist. Output n gates 20 um long gave 4.6 pA at 0 V and k = 12
+  (7.9 pA before). Output gates without their p device gave 4.3 pA at 0 V,
+  and -570 fA at 0.25 V from the unpaired n+ diffusions. Neither was kept.
+  The mean over a ramp is about 1.2 pA (section 3).
+
+6.6 The k = 0 gain follows the supply (open)
+  Section 2 shows a spread of 1.6% at k = 0 between 1.62 V and 1.98 V at
+  tt. The cause is the fixed drain voltage of the cascoded output units
+  against ``v(in)``, which follows the supply. Matching the drains, for
+  example by biasing the output unit-switch gates from a replica of the
+  input unit, would remove it. No change has been made.
+
+6.7 The one-shot stalled at the slow corner without mismatch (open)
+  In ``signoff sim signoff/alc.toml period16 --corner ss_cold --samples 0``
+  the second pulse ends with ``fire`` and ``armed`` of the one-shot both at
+  0.66 V, ``rst`` at 0.41 V and ``pulse`` at 0.04 V. The reset switch stays
+  half on, the ramp creeps to 0.19 V in 6 ms, and no third pulse comes.
+  The bench therefore fails, as it must. All 30 mismatch samples of
+  section 4 ran normally. The same deck run by hand in ngspice without the
+  hsa compatibility mode that signoff selects gave three pulses, so the
+  stall depends on the solver's steps. The one-shot is not part of this
+  work.
