@@ -96,7 +96,7 @@ C {devices/lab_pin.sym} 280 290 0 1 {name=l37 sig_type=std_logic lab=fire_n}
 C {devices/lab_pin.sym} 240 320 0 0 {name=l38 sig_type=std_logic lab=fire}
 C {devices/lab_pin.sym} 280 350 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 280 320 0 1 {name=l40 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 520 320 0 0 {name=MSTARVEWIDTH L=4 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 520 320 0 0 {name=MSTARVEWIDTH[1:0] L=8 W=2 nf=1 mult=1
 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'"
 nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
@@ -104,7 +104,7 @@ C {devices/lab_pin.sym} 540 290 0 1 {name=l41 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 500 320 0 0 {name=l42 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 540 350 0 1 {name=l43 sig_type=std_logic lab=width_ramp_source}
 C {devices/lab_pin.sym} 540 320 0 1 {name=l44 sig_type=std_logic lab=vdd}
-T {one bias unit, 5 nA} 570 355 0 0 0.2 0.2 {}
+T {two bias units, 10 nA} 570 355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 780 320 0 0 {name=MPWIDTH L=0.5 W=0.42 nf=1 mult=1
 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'"
 nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0
@@ -159,7 +159,7 @@ C {devices/lab_pin.sym} 760 480 0 0 {name=l68 sig_type=std_logic lab=width_n}
 C {devices/lab_pin.sym} 800 510 0 1 {name=l69 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 800 480 0 1 {name=l70 sig_type=std_logic lab=vss}
 T {low interval delay} -40 580 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 640 0 0 {name=MSTARVEGAP L=4 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 640 0 0 {name=MSTARVEGAP L=8 W=2 nf=1 mult=1
 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'"
 nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}

@@ -1,0 +1,230 @@
+.. ═════════════════════════════════════════════════════════════════════════
+.. reset_runs.rst
+.. Reset loop runs, planted fault and noise estimate
+.. ═════════════════════════════════════════════════════════════════════════
+
+Reset loop runs
+===============
+
+When the ramp reaches ``vref`` the comparator raises ``trip``, the one-shot
+fires a pulse on ``rst`` and the reset switch empties the ramp capacitor.
+The comparator has a PMOS input pair on a 20 nA tail. Its first stage loads
+the pair with a four-unit NMOS diode on one side and three mirrored units
+plus one diode unit on the other, which gives a gain near 2.5. The second
+stage mirrors that diode unit four times against 10 nA. A level-sense stage
+of two load units against a 5 nA bias unit then flips when ``second`` falls
+to the voltage of ``first``, so the second-stage mirror compares its
+currents at equal drain voltages, and two inverters drive ``trip``. Every
+PMOS current source is a copy of the bias diode, now W 2 L 8. The one-shot
+charges its pulse capacitor from two bias units (10 nA). The reset switch is
+unchanged. Every figure of sections 1 to 5 comes from the schematic
+netlists of ``make cells``, run with ``signoff sim signoff/alc.toml BENCH
+--corner CORNER``.
+
+1. Reset row
+------------
+
+The reset bench runs the whole core at 16 pA on k = 0 from a ramp preset to
+0.45 V, through the first reset and into the next ramp. Time is counted
+from the instant ``v(ramp)`` equals ``v(vref)``. The next ramp starts at the
+lowest ramp voltage after ``rst`` has fallen through vdd/2, where the switch
+current drops below the mirror current. The residue is the ramp voltage at
+that instant and includes the charge that the switch injects on release.
+The comparator delay runs from the crossing to ``trip`` at vdd/2, the pulse
+is the width of ``rst`` at vdd/2, and the release runs from the falling
+``rst`` to the start of the ramp.
+
+The table below gives the bench's figures. The row is judged at ss_cold
+only, and the tt and ff_hot runs check that the loop still works there.
+
+========  =======  ===========  ==========  ========  ==========
+Corner    time us  residue mV   comparator  pulse us  release us
+                                delay us
+========  =======  ===========  ==========  ========  ==========
+ss_cold   7.38     -0.76        5.24        2.16      0.004
+tt        7.32     -1.01        5.14        2.18      0.004
+ff_hot    7.57     -1.33        5.33        2.25      0.004
+========  =======  ===========  ==========  ========  ==========
+
+Both limits of the specification hold at ss_cold (time at most 10 us,
+residue within 2 mV). The dead-time budget of the ALC architecture plan,
+section 4, allows the comparator 5 us, and the comparator takes 5.24 us at
+ss_cold, 0.24 us over. About 1.3 us of it is the comparator's systematic
+offset of +0.23 mV at 0.17 mV/us. The pulse (1.5 to 3 us) and the release
+(0.5 us) are within their budgets. The residue is set by charge injection
+and grows to -1.33 mV at ff_hot.
+
+2. Comparator bench
+-------------------
+
+The comparator bench feeds ``inp`` from a 0.17 mV/us ramp through 10 kohm
+into the ramp capacitor, with ``vref`` through 10 kohm and the one-shot as
+the load. A second comparator, without the one-shot, is swept in DC for the
+trip point and the first-stage gain. The delay runs from the crossing to
+``trip`` at vdd/2. The last column gives how far ``first`` sits from its
+balance value 5 us before the crossing.
+
+========  ========  =========  ===========  ===========
+Corner    delay us  offset mV  first-stage  first from
+                               gain         balance mV
+========  ========  =========  ===========  ===========
+ss_cold   5.28      +0.23      2.43         -2.70
+tt        5.34      +0.18      2.51         -2.74
+ff_hot    5.59      +0.16      2.73         -3.03
+========  ========  =========  ===========  ===========
+
+The first-stage gain stays far below the limit of about 30, and ``first``
+stays within a few millivolts of balance, so no stage has to slew back
+from a clamp at the crossing. No mismatch run of the comparator was made.
+Its input pair (8 um2 each) and its 0.21 um2 load units give a random
+offset of several millivolts, which moves the threshold of each part and
+is removed with the gain by the trim.
+
+3. One-shot bench
+-----------------
+
+The one-shot bench drives ``trig`` from a source through 10 kohm with 50 ns
+edges, high from 2 to 30 us and again for 0.5 us at 40 us. The one-shot
+drives the reset switch and the ramp capacitor. The table gives the first
+pulse, the low interval before it fires again while ``trig`` stays high,
+the second pulse, and the pulse that the short trigger gives.
+
+========  ========  ======  ===============  ===============
+Corner    pulse us  gap us  second pulse us  short trigger
+                                             pulse us
+========  ========  ======  ===============  ===============
+ss_cold   2.15      4.61    2.10             2.18
+tt        2.18      4.80    2.10             2.20
+ff_hot    2.20      5.04    2.15             2.26
+========  ========  ======  ===============  ===============
+
+4. Power after the changes
+--------------------------
+
+The comparator now draws 20 nA in its tail and 5 nA in the sense stage
+at all times, against 10 nA before. Its second stage conducts only near
+the crossing. The power bench (``--corner tt``) gave 65.5 nW and a period
+of 1625.1 us at 1.6 nA, k = 6, against the 100 nW limit.
+
+5. Noise estimate
+-----------------
+
+ngspice has no periodic noise analysis, so the noise bench gives an
+estimate from .noise at fixed operating points. The mirror output is held
+at 0.25 V at 16 pA on k = 0, and its current noise is weighted by the
+window of one conversion, 32 ramp periods of continuous charge. The sinc^2
+window is replaced by a single pole with the same noise bandwidth. A second
+comparator is held at its trip point, and its noise at ``second`` is
+referred to the input by its gain at 1 mHz. Each ramp ends on one sample
+of this noise, and the 32 samples average as a comb, taken by its envelope
+(the conversion window below the inverse conversion time and 1/32 above).
+The ramp period comes from a short transient of the same bench. Both parts
+are integrated from 1 mHz to 10 MHz, so wander slower than about
+17 minutes is left out. Both parts are estimates and are labelled as such.
+
+The table below gives the estimate, which the stretch row holds to 0.2%.
+
+========  =========  =========  ============  ==============
+Corner    period ms  mirror %   comparator %  rms_error_pct
+========  =========  =========  ============  ==============
+ss_cold   2.856      0.0118     0.0215        0.0245
+tt        2.514      0.0121     0.0208        0.0241
+ff_hot    2.203      0.0116     0.0194        0.0226
+========  =========  =========  ============  ==============
+
+At tt the single-pole window gives a mirror part within 2% of the exact
+sinc^2 window, in a check outside the repository that integrated the same
+spectrum on a dense grid.
+
+6. Planted fault
+----------------
+
+``tests/faults/wide_pulse_capacitor.patch`` draws the one-shot's pulse
+capacitor 30 um wide in place of 3 um. In a copy of the project, after
+``patch -p1`` and ``make cells``, the reset bench at ss_cold gave a pulse of
+14.2 us and a reset time of 19.4 us, so the reset_time row fails. The
+residue stays at -0.76 mV.
+
+7. Design notes
+---------------
+
+7.1 The one-shot latch started on its metastable point
+  The first reset run at ss_cold found ``fire`` and ``armed`` both at
+  0.66 V in the operating point and ``rst`` at 0.43 V. The half-on switch
+  held the ramp near 0.41 V, so it never reached ``vref``. The operating
+  point had settled on the metastable point of the one-shot's latch, which
+  a noiseless transient never leaves. The reset, one-shot and noise benches
+  now preset ``fire`` to 0 V. Other benches that start the core from an
+  operating point can meet the same state.
+
+7.2 The first-cut comparator needed 15.6 us
+  With the latch preset, the first cells gave a comparator delay of
+  15.6 us, a pulse of 5.1 us and a reset time of 20.7 us at ss_cold. These
+  figures came from a copy of the reset deck with 0.1 us steps, outside
+  the repository. The first stage sat at 16 mV while the ramp was far
+  below and was back at 0.42 V at the crossing, so the time went into the
+  second stage. Its node carried the gates of the long output inverter,
+  and a short inverter alone cut the delay to 11.7 us.
+
+7.3 Comparator attempts
+  The attempts below were run on a scratch comparator deck outside the
+  repository, with a 2.1 nA ramp into 12 pF from 0.45 V and the one-shot
+  as load, and a DC sweep for the offset.
+
+  The table gives each attempt and its figures at ss_cold, with the
+  offsets at tt and ff_hot where they decided the next step.
+
+  ====================================  ========  =========  ===========
+  Attempt                               delay us  offset mV  offset mV
+                                                  ss_cold    tt, ff_hot
+  ====================================  ========  =========  ===========
+  first cut                             15.6      -0.25      -0.57, -1.0
+  short output inverter                 11.7
+  short gain units as well              10.7
+  tail 20 nA, second stage 20 nA        6.8       -0.03
+  24 and 32 gain units                  8.4, 9.9
+  cascode on the gain units             6.1       -0.03
+  diode clamp on ``second``             3.3       -0.87
+  3/4 split, four gain units            2.3       -0.20      -0.96, -1.62
+  cascoded first-stage loads            12.4      +0.43      +0.23, +0.07
+  level sense at ``first``              7.6       +0.63      +0.37, +0.15
+  bias units W 2 L 8                    6.7       +0.47      +0.25, +0.05
+  equal load units (as built)           5.3       +0.23      +0.17, +0.15
+  ====================================  ========  =========  ===========
+
+  More gain units made the comparator slower, because their gate-drain
+  capacitance loaded ``first``. The diode clamp and the 3/4 split looked
+  fast only through a negative offset, and with the 3/4 split the ramp
+  never reached ``vref`` at tt and ff_hot. That offset came from the
+  second-stage mirror, whose gain units sat 0.17 to 0.47 V above the
+  diode unit at the trip point and carried 5 to 11% more current. The level-sense stage fixes the
+  drain voltage at the trip point, the L 8 bias units cut the error of the
+  tail, which has only 0.2 V across it at ss_cold, and equal load units put
+  ``left`` and ``first`` at one voltage at balance.
+
+7.4 The pulse was 5.1 us at ss_cold
+  One bias unit charged the pulse capacitor and the gates of the long
+  detector inverter. Two bias units gave 2.16 us.
+
+7.5 Long steps skipped the end of the pulse
+  With 0.1 us steps the loop that ends a pulse, which settles in about
+  10 ns, fell inside one step. The solver landed on the latch's metastable
+  point, ``rst`` stayed at 0.8 V or the one-shot fired again. With
+  ``trtol=1`` one run came out right and the next did not. Steps of at most
+  20 ns gave the same result as 10 ns within 0.02 us, so the reset and
+  one-shot benches use them. The power bench at tt, with 1 us steps, still
+  showed one clean pulse per period after the change.
+
+7.6 The comparator bench found no trip point
+  The first comparator bench swept the loaded comparator in DC. While
+  ``trip`` is high the one-shot oscillates and has no operating point, so
+  every point fell back to a transient operating point, the run took
+  8 minutes and no trip point was found. The sweep now drives a second
+  comparator with no one-shot.
+
+7.7 The first noise run took too long
+  The first noise bench swept 1001 points, and each solved the whole core
+  with gmin stepping, so the run passed 10 minutes and was stopped. A
+  sweep of 41 points brings the whole bench to about 1.5 minutes. The photodiode
+  source has no ac value, so .noise names the sweep source as its input,
+  whose input-referred spectrum is not used.
