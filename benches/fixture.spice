@@ -14,8 +14,10 @@ csupply  vdd     0       100p
 iphoto   pd      0       {iph}
 cphoto   pd      0       2p
 itester  itest   0       {itst}
-* unused test pin tied to vss in normal mode, as a board would
-rtie     itest   0       {test ? 1e12 : 100}
+* The unused test pin is tied to vss in normal mode, as a board would tie
+* it. In test mode the tester forces it, and the tie is open: 1 Tohm there
+* drew 1.1 pA, 5% of the 23 pA trim current at k = 0.
+rtie     itest   0       {test ? 1e18 : 100}
 ctester  itest   0       5p
 
 * ─── Reference and bias ────────────────────────────────────────────────────

@@ -125,8 +125,39 @@ foreach level 0 0.25 0.5
   set out_fa_$level = "$&out_fa"
 end
 
+* Test mode joins mid and the test pin to in. The tester is taken as an
+* ideal current source at zero current, so the pin is left open.
+alter vout dc = 0.25
+let vdd_level = v(vdd)
+alter vtm dc = $&vdd_level
+alter rtie resistance = 1e21
+op
+if v(tm_on) < 0.9 * v(vdd)
+  echo "leakage bench: test mode not set"
+  quit 1
+end
+if abs(v(in) - $vin) > 1e-6
+  echo "leakage bench: input not held in test mode"
+  quit 1
+end
+let through = abs(@m.xmirror.xmidp.msky130_fd_pr__pfet_01v8[id])
+let through = through + abs(@m.xmirror.xmidn.msky130_fd_pr__nfet_01v8[id])
+foreach group 0 1 2 3 4
+  let select = v(si{$group}) / v(vdd)
+  let gate_p = abs(@m.xmirror.xmi{$group}p.msky130_fd_pr__pfet_01v8[id])
+  let gate_n = abs(@m.xmirror.xmi{$group}n.msky130_fd_pr__nfet_01v8[id])
+  let through = through + select * (gate_p + gate_n)
+end
+if through <= 0
+  echo "leakage bench: no current through the input gates in test mode"
+  quit 1
+end
+let in_test_fa = 1e15 * (i(vhold) - through)
+set in_test_fa = "$&in_test_fa"
+
 echo "vin = $vin"
 echo "in_fa = $in_fa"
+echo "in_test_fa = $in_test_fa"
 echo "out_fa_000 = $out_fa_0"
 echo "out_fa_025 = $out_fa_0.25"
 echo "out_fa_050 = $out_fa_0.5"

@@ -15,7 +15,7 @@ C {devices/iopin.sym} -400 -410 0 0 {name=p3 lab=itest}
 C {devices/iopin.sym} -400 -380 0 0 {name=p4 lab=in}
 C {devices/iopin.sym} -400 -350 0 0 {name=p5 lab=tm}
 C {devices/iopin.sym} -400 -320 0 0 {name=p6 lab=tm_n}
-T {photodiode to in, normal mode. The p gates on in and pd\nare 0.52 wide to match the n+ leakage of the 0.42 n gates} 0 -200 0 0 0.25 0.25 {}
+T {photodiode to in, normal mode. The p gates on in, pd and mid\nare 0.52 wide to match the n+ leakage of the 0.42 n gates} 0 -200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MPDP L=4 W=0.52 nf=1 mult=1
 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'"
 nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -45,7 +45,7 @@ C {devices/lab_pin.sym} 570 -130 0 0 {name=l13 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 530 -100 0 0 {name=l14 sig_type=std_logic lab=tm}
 C {devices/lab_pin.sym} 570 -70 0 0 {name=l15 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 570 -100 0 0 {name=l16 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 100 0 0 {name=MTOP L=4 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 400 100 0 0 {name=MTOP L=4 W=0.52 nf=1 mult=1
 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'"
 nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 70 0 0 {name=l17 sig_type=std_logic lab=mid}
@@ -60,7 +60,7 @@ C {devices/lab_pin.sym} 530 100 0 0 {name=l22 sig_type=std_logic lab=tm}
 C {devices/lab_pin.sym} 570 130 0 0 {name=l23 sig_type=std_logic lab=itest}
 C {devices/lab_pin.sym} 570 100 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {mid held on the replica unit in normal mode, so that\nthe off gate into the grounded test pin draws its\nleakage from the replica and not from in} 800 -200 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -100 0 0 {name=MHOLDP L=4 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 800 -100 0 0 {name=MHOLDP L=4 W=0.52 nf=1 mult=1
 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'"
 nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -130 0 0 {name=l25 sig_type=std_logic lab=mid}

@@ -265,3 +265,182 @@ deck at ff_hot, on copies of the cell netlists with each change applied.
   hsa compatibility mode that signoff selects gave three pulses, so the
   stall depends on the solver's steps. The one-shot is not part of this
   work.
+
+7. Test mode against normal mode at k = 0
+-----------------------------------------
+
+In test mode the input switch joins ``itest`` and its inner node ``mid``
+to ``in``, and parks ``pd`` on the replica unit. A hand operating point of
+select_driver, input_switch and mirror_array, wired as in the leakage bench
+with the output held at 0.25 V, was taken at k = 0 with 23.4 pA from the
+photodiode, then in test mode with 23.4 pA also forced at the test pin. The
+currents of every gate on ``in``, ``pd``, ``park`` and ``mid`` were printed.
+The table below gives the output current of both modes, with the bench
+fixture's tie on the test pin (1 TOhm in test mode) and with the pin open.
+
+=======  ==========  =======  ===========  =========  ============
+Corner   Test pin    Switch   Normal nA    Test nA    Difference %
+=======  ==========  =======  ===========  =========  ============
+tt       1 TOhm      before   3.0553       3.2006     +4.75
+tt       open        before   3.0553       3.0555     +0.005
+ff_hot   1 TOhm      before   3.0961       3.2833     +6.05
+ff_hot   open        before   3.0961       3.0986     +0.082
+ff_hot   open        after    3.0961       3.0960     -0.002
+=======  ==========  =======  ===========  =========  ============
+
+The tie draws ``v(itest)`` / 1 TOhm, which is 1.116 pA at tt and 1.399 pA
+at ff_hot. The mirror input supplies it on top of the forced 23.4 pA, so
+the output rises by 4.8% at tt. In normal mode the input unit carries
+23.404 pA at tt, so no switch current reaches ``in`` by another path. The
+k = 0 difference therefore comes from the load on the test pin and not from
+the switch. A tester whose force path leaks in the same way sets a k = 0
+gain word that is off by the same amount, and the k = 0 readings come out
+low. The leakage at the test pin must stay below 23 fA
+(0.1% of 23.4 pA), that is above 50 TOhm at 1.1 V. The pad of the test pin
+is not part of the benches.
+
+With the pin open, a residue of +0.082% remained at ff_hot. In test mode
+``mid`` and ``itest`` belong to ``in``. Together they hold four 0.42 n+
+diffusions but only one 0.52 and three 0.42 p+ diffusions, because the
+outer p gate of the test pin and the p gate of the hold switch were 0.42
+wide. With the diffusion currents of section 5 that drains 19 fA from
+``in`` at ff_hot, 0.08% of 23.4 pA. Both gates are now 0.52 wide, like the
+other p gates on ``in`` and ``pd``.
+
+The table below gives the periods of a copy of the testmode deck at k = 0
+with 23.4 pA from each source, run by hand in ngspice on the cell netlists
+and measured by ``post.py testmode``.
+
+=======  ==========  =======  ==========  ==========  =======
+Corner   Test pin    Switch   Normal us   Forced us   Error %
+=======  ==========  =======  ==========  ==========  =======
+tt       1 TOhm      before   1731.16     1652.25     -4.558
+tt       open        before   1731.16     1731.24     +0.004
+tt       open        after    1731.16     1731.24     +0.004
+ff_hot   1 TOhm      before   1518.51     1431.51     -5.729
+ff_hot   open        before   1518.51     1516.45     -0.136
+ff_hot   open        after    1518.68     1518.67     -0.001
+=======  ==========  =======  ==========  ==========  =======
+
+The wider gates do not change the 1 TOhm rows, so the testmode and reading
+benches keep their k = 0 error for as long as the fixture keeps that tie
+(section 9).
+
+The leakage bench now also prints ``in_test_fa``, the current into ``in`` in
+test mode with the test pin open and the output at 0.25 V. The table below
+is from ``signoff sim signoff/alc.toml leakage --corner ff_hot --at
+code=0,1,2,3,4,5,6,7,8,9,10,11,12`` after the change. The output columns
+are those of section 3, and ``in_fa`` moved by at most 0.5 fA.
+
+====  ========  =======  ============
+k     v(in) V   in fA    in fA, test
+====  ========  =======  ============
+0     1.418     +1.9     +2.6
+1     1.389     +3.2     +4.3
+2     1.359     +4.0     +5.3
+3     1.329     +4.3     +5.0
+4     1.296     +4.8     +5.7
+5     1.261     +5.7     +7.1
+6     1.224     +6.3     +7.4
+7     1.183     +7.4     +9.0
+8     1.183     +7.3     +8.7
+9     1.183     +6.6     +9.1
+10    1.183     +7.2     +9.4
+11    1.183     +9.2     +10.1
+12    1.183     +10.9    +13.0
+====  ========  =======  ============
+
+The 40 fA budget is met in both modes. The same deck on a copy with the
+old input switch gives -17.2 fA in test mode at k = 0 (hand run). At tt
+and ss_cold (``--corner tt,ss_cold --at code=0,7,12``) both figures lie
+between -7.0 fA and +3.7 fA.
+
+8. Supply dependence of the k = 0 gain
+--------------------------------------
+
+Section 2 traces the supply dependence at k = 0 to the output drains, which
+the unit switches hold about 0.75 V above ground while ``v(in)`` follows
+the supply. The input drain cannot be brought down to that level, because
+it sits at or above ``v(in)`` in a diode-connected input. One attempt moved
+the output drains with ``v(in)`` instead. Every output unit switch became a
+pfet_01v8_lvt of the same 1/1 size with its gate on ``in`` rather than at
+0 V, so that the output drains sit one switch drop above ``v(in)``. Each
+output group got its own gate line, joined to ``in`` by a transmission gate
+(0.52/4 p, 0.42/4 n) while the group is selected and pulled to vdd by a
+0.42/4 p device while it is not. The default output unit has its switch
+gate on ``in``.
+
+The attempt ran on copies of the decks of ``signoff sim signoff/alc.toml
+ratio --corner tt,ss_cold,ff_hot --samples 0 --at code=0,6,7,12 --at
+vdd=1.62,1.8,1.98`` with the edited mirror netlist. The table below gives
+the error at k = 0.
+
+=======  =====================  =====================
+Corner   Present, % at          Gate lines, % at
+         1.62 / 1.8 / 1.98 V    1.62 / 1.8 / 1.98 V
+=======  =====================  =====================
+tt       +1.18 / +2.00 / +2.82  -0.88 / -0.85 / -0.82
+ss_cold  +0.49 / +1.38 / +2.26  -1.85 / -1.83 / -1.80
+ff_hot   +1.94 / +2.66 / +3.37  -2.59 / -2.56 / -2.53
+=======  =====================  =====================
+
+At k = 0 the spread over the supply range fell from 1.4 to 1.8% to 0.06%
+or less at every corner. An earlier hand run with every output switch gate
+tied straight to ``in``, valid at k = 0 only, gave a spread of 0.04% or
+less, and -0.55% at ff_hot and 1.8 V. The gate lines were not kept, for three reasons.
+
+* The pull-up devices add seven unpaired 0.42 p+ diffusions to ``in`` at
+  k = 0. A hand operating point at ff_hot gives 66 fA from each, which is
+  the 2% between the two ff_hot figures and about 12 times the 40 fA
+  budget.
+* At k = 6, 7 and 12 the error moved. At tt and k = 7 it was -0.86, -1.61
+  and -1.77% at 1.62, 1.8 and 1.98 V, against +0.01, +0.07 and +0.70%
+  before. The cause was not isolated.
+* A gate line swings from vdd to ``v(in)`` when its group is selected and
+  puts its charge onto ``in``. For the 64-unit group that is an estimate of
+  0.35 pC (64 um2 of gate at about 8 fF/um2, swung by 0.7 V), against the
+  23 to 66 fC of the code step in the design review of the ALC plan,
+  section 8. This was not simulated.
+
+The supply dependence at k = 0 therefore stays open (note 6.6).
+
+9. Checks after the change
+--------------------------
+
+The ratio bench does not contain the input switch. The run ``signoff sim
+signoff/alc.toml ratio --corner tt`` gives the means and sigmas of
+section 1 again, with the largest sigma 0.77% at k = 7. The testmode row
+(k = 6, 1.6 nA) gives -0.108% with ``signoff sim signoff/alc.toml testmode
+--corner tt``, and -0.017% at ss_cold and -0.056% at ff_hot with
+``--corner ss_cold,ff_hot``, all within its 0.2%.
+
+The table below gives the reading errors from ``signoff sim
+signoff/alc.toml reading --corner tt --samples 0`` after the change, in %,
+at 2 nA and 4 nA out for each code.
+
+=========  ===============  ===============  ===============  =======
+Row point  k = 0            k = 7            k = 12           Worst
+=========  ===============  ===============  ===============  =======
+0 C 1.62   -5.56 / -5.98    +0.05 / -0.16    +0.05 / -0.16    5.98
+0 C 1.98   -3.84 / -4.37    +0.50 / -0.02    +0.54 / -0.02    4.37
+70 C 1.62  -4.51 / -4.85    +0.15 / -0.23    +0.19 / -0.21    4.85
+70 C 1.98  -3.18 / -3.59    +1.65 / +0.95    +1.69 / +1.01    3.59
+=========  ===============  ===============  ===============  =======
+
+The reading row (2%) is missed at all four points. The k = 0 trim in test
+mode carries the 1.1 pA of the test-pin tie (section 7). The same four
+decks, copied with the tie open in test mode and run by hand, give the
+table below.
+
+=========  ===============  ===============  ===============  =======
+Row point  k = 0            k = 7            k = 12           Worst
+=========  ===============  ===============  ===============  =======
+0 C 1.62   -1.09 / -1.56    +0.05 / -0.16    +0.07 / -0.14    1.56
+0 C 1.98   +0.69 / +0.14    +0.50 / -0.01    +0.56 / +0.00    0.69
+70 C 1.62  -0.01 / -0.37    +0.15 / -0.23    +0.21 / -0.19    0.37
+70 C 1.98  +1.39 / +0.96    +1.65 / +0.95    +1.71 / +1.03    1.71
+=========  ===============  ===============  ===============  =======
+
+With the pin open every point meets the 2% row, and the 1% stretch row is
+missed at three points. The k = 0 errors then follow the supply by about
+0.7 to 0.9% each way, which is the dependence of section 8.
