@@ -42,3 +42,36 @@ and kept lowering k. The bridge into d_cosim had separate low and high
 thresholds, so each clock edge passed through an unknown state, and the
 Verilog saw the rise from 0 to unknown and from unknown to 1 as two rising
 edges. Both thresholds now sit at half the supply.
+
+4. Linearity at ff_hot missed before the leakage on ``in`` was balanced
+----------------------------------------------------------------------
+
+The first linearity run (``signoff sim signoff/alc.toml linearity --corner
+ff_hot``) gave periods of 2127 us at 16 pA and 1098.5 us at 32 pA, an
+error of +3.29% against the specification's 1%. The leakage run of the
+mirror run document found 761 fA leaving ``in`` at ff_hot, most of it
+through the off switch into the grounded test pin, whose inner node was
+held at ``pd``. Holding that node on the replica unit and widening the p
+gates on ``in`` to match the n+ leakage brought the leakage to a few fA,
+and the same bench then gave 2215.5 us and 1112.8 us, an error of +0.45%.
+
+5. The test-pin tie of the bench fed the trim at k = 0
+------------------------------------------------------
+
+The reading bench at tt gave errors of -3.2 to -6.0% at k = 0 and within
+1.7% at k = 7 and 12. In test mode the fixture still tied the test pin to
+vss through 1 Tohm, which drew 1.1 pA of the 23.4 pA that the tester forced,
+so every k = 0 trim read 4.6% fast. The tie is now open in test mode, since
+the tester drives the pin there. A real tester's force path must leak less
+than about 23 fA to hold 0.1% at this current, which the test procedure has
+to state.
+
+6. Step size of the core transients
+-----------------------------------
+
+The one-shot ends its pulse through a loop of about 10 ns. The reset and
+one-shot benches limit the step to 20 ns because longer steps left the latch
+half on. The benches that time whole periods (power, testmode, linearity,
+reading, chip) run with the default step of up to 1 us, which is 5 to 8
+times faster. At tt the testmode bench gave -0.108% with the default step
+and -0.052% with a 50 ns limit, and each period moved by less than 0.1%.
