@@ -13,7 +13,7 @@ VVP = os.path.join(ROOT, "build", "rtl", "chip_logic.vvp")
 CAP_NOMINAL = 10e-12
 VREF = 0.5
 CLOCK_HZ = 32768.0
-LAST_MS = 45.0
+LAST_MS = 100.0
 
 # input current, and the range code it must end on
 CASES = [("low", 0.9e-9, 6), ("high", 15e-9, 9)]

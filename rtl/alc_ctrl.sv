@@ -5,10 +5,11 @@
 `timescale 1ns/1ps
 
 module alc_ctrl #(
-  // Hold-off in ramps after a change, eight bits a range code, k = 0 rightmost
-  parameter logic [103:0] HOLDOFF = {8'd1, 8'd1, 8'd1, 8'd1, 8'd1, 8'd1,
-                                     8'd1, 8'd1, 8'd2, 8'd3, 8'd6, 8'd12,
-                                     8'd24}
+  // Hold-off in ramps after a restart, ten bits a range code, k = 0 rightmost
+  parameter logic [129:0] HOLDOFF = {10'd1,   10'd1,   10'd1,   10'd2,
+                                     10'd4,   10'd7,   10'd13,  10'd26,
+                                     10'd52,  10'd104, 10'd207, 10'd414,
+                                     10'd828}
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -32,7 +33,7 @@ module alc_ctrl #(
   localparam logic [3:0] K_RESET   = 4'd7;
   localparam logic [3:0] K_MAX     = 4'd12;
   localparam logic [7:0] FAST      = 8'd32;   // shortest period in the window
-  localparam logic [7:0] TIMEOUT   = 8'd128;  // first period out of the window
+  localparam logic [7:0] SLOW      = 8'd128;  // longest period in the window, included
   localparam logic [1:0] BLANK     = 2'd2;    // crossing latency in clocks
 
   // ─── Reset release ───────────────────────────────────────────────────────
@@ -91,7 +92,7 @@ module alc_ctrl #(
   logic        tm_next;                   // tm is the latched test mode
   logic [3:0]  tcode_q,  tcode_next;      // latched test_code
   logic [7:0]  timer,    timer_next;      // clocks since the last pulse
-  logic [8:0]  hold,     hold_next;       // pulses still held off
+  logic [10:0] hold,     hold_next;       // pulses still held off
   logic [1:0]  blank,    blank_next;
   logic        busy,     busy_next;       // conversion running
   logic [5:0]  ramp,     ramp_next;       // ramps done in this conversion
@@ -150,8 +151,10 @@ module alc_ctrl #(
       if (test_mode_in) k_next = forced;
       busy_next = 1'b0;
       restart   = 1'b1;
-    end else if (timer >= TIMEOUT) begin
+    end else if (timer > SLOW) begin
       // timeout
+      // The hold-off restarts here even where k cannot fall (k = 0, test
+      // mode), because after darkness the gate is still far from settled.
       busy_next = 1'b0;
       restart   = 1'b1;
       if (!tm && k != 4'd0) begin
@@ -166,9 +169,11 @@ module alc_ctrl #(
       end
     end else if (seen) begin
       // pulse
+      // Fast ramps inside the hold-off count toward it. Restarting on them
+      // would keep a bright input at its range for ever.
       timer_next = 8'd1;
-      judged     = ({5'd0, pulses} > hold);
-      hold_next  = (hold > {5'd0, pulses}) ? hold - {5'd0, pulses} : 9'd0;
+      judged     = ({7'd0, pulses} > hold);
+      hold_next  = (hold > {7'd0, pulses}) ? hold - {7'd0, pulses} : 11'd0;
       period     = (pulses == 4'd1) ? timer : 8'd0;
 
       if (judged && period < FAST) begin
@@ -208,7 +213,7 @@ module alc_ctrl #(
     end
 
     if (restart) begin
-      hold_next  = {1'b0, HOLDOFF[{k_next, 3'b000} +: 8]} + 9'd1;
+      hold_next  = holdoff(k_next);
       blank_next = BLANK;
       timer_next = 8'd1;
     end
@@ -222,7 +227,7 @@ module alc_ctrl #(
       tm           <= 1'b0;
       tcode_q      <= 4'd0;
       timer        <= 8'd1;
-      hold         <= {1'b0, HOLDOFF[{K_RESET, 3'b000} +: 8]} + 9'd1;
+      hold         <= holdoff(K_RESET);
       blank        <= BLANK;
       busy         <= 1'b0;
       ramp         <= 6'd0;
@@ -258,6 +263,13 @@ module alc_ctrl #(
       selo         <= select_out(k_next);
     end
   end
+
+  // ─── Hold-off table ──────────────────────────────────────────────────────
+  // The pulse that ends the ramp in progress at a restart is counted as well,
+  // because that ramp is only part of a period.
+  function automatic logic [10:0] holdoff(input logic [3:0] range);
+    holdoff = {1'b0, HOLDOFF[10 * range +: 10]} + 11'd1;
+  endfunction
 
   // ─── Mirror selects ──────────────────────────────────────────────────────
   function automatic logic [4:0] select_in(input logic [3:0] range);

@@ -1,0 +1,245 @@
+.. ═════════════════════════════════════════════════════════════════════════
+.. ranging_runs.rst
+.. Settling runs, hold-off table and logic cases
+.. ═════════════════════════════════════════════════════════════════════════
+
+Ranging runs
+============
+
+The conversion control judges the period between two ramp pulses against a
+window of 32 to 128 clocks, both included. A period under 32 clocks raises
+k by one step. A timeout, 129 clocks without a pulse, lowers k by one step,
+or gives ``under`` at k = 0. A period under 32 clocks at k = 12 gives
+``over``. Every change of k or mode and every timeout or flagged period
+restarts a hold-off of H(k) ramps, during which no period is judged. The
+first judged period inside the window starts a conversion of 4 or 32
+ramps. Every circuit figure below comes from the schematic netlists of
+``make cells`` at commit 7c0f5bd.
+
+1. Settling of the common gate
+------------------------------
+
+The settling bench runs the whole core at 16 pA with the bench sources of
+the fixture (supply through 2 ohm, ``vref`` through 10 kohm, 5 nA bias,
+2 pF on the photodiode, test pin tied to vss through 100 ohm). The select
+lines are driven through 2 kohm with 1 ns edges. Only ``selo[6]`` moves: k
+steps from 1 to 0 at 1 ms and back to 1 at 151 ms, and the run ends at
+251 ms.
+
+The gate voltage is averaged over each whole ramp, which removes the ripple
+from the ramp. Its decay rate between the two halves of each interval gives
+the time constant. In weak inversion the gate recovers at a rate that
+scales with the momentary gain, so the rate is corrected by the gain
+deviation found in a fit of the periods. The period itself, as a multiple w
+of the settled period, obeys dw/dt = (1 - w)/tau exactly, whatever the size
+of the step, with tau = C_in n U_T / I_in. The fit of the periods to that
+law with this tau gives the settled period and the gain step at the moment
+of the change. Ramps more than 1% off the fit are left out and counted.
+
+The table below gives the figures of
+``signoff sim signoff/alc.toml settling --corner C`` at each corner. The
+step is the mirror gain at the change against the settled gain. The bench
+prints the 1-to-0 rows as ``step_pct``, ``tau_ms``, ``settled_clocks`` and
+``tau_ramps``, and the 0-to-1 rows as ``step_back_pct``, ``tau_back_ms``,
+``settled_back_clocks`` and ``tau_back_ramps``.
+
+=======  ======  ======  ======  ==============  =============
+Corner   Change  Step %  Tau ms  Settled clocks  Tau in ramps
+=======  ======  ======  ======  ==============  =============
+tt       1 to 0  +11.76  225.0   82.71           89.14
+tt       0 to 1  -4.44   202.2   165.34          40.07
+ss_cold  1 to 0  +10.47  215.5   93.90           75.21
+ss_cold  0 to 1  -4.59   218.7   186.88          38.35
+ff_hot   1 to 0  +12.17  264.2   72.63           119.21
+ff_hot   0 to 1  -4.62   263.6   144.19          59.89
+=======  ======  ======  ======  ==============  =============
+
+The run at ss_cold left out three ramps of the first interval
+(``odd_ramps = 3``) and merged one pulse that rose twice within 1.84 us
+(``split_pulses = 1``, at 53.03 ms). The other runs left out none. Each run
+takes 3 to 5 minutes on one core.
+
+Stepping from 1 to 0 joins 64 output drains that sat near vdd to the ramp,
+and the gate drops by about 4 mV at tt. The gain then reads 10.5 to 12.2%
+high and recovers with a time constant of 216 to 264 ms at 16 pA. Stepping
+back lifts the gate, and the gain reads about 4.5% low.
+
+2. Hold-off table
+-----------------
+
+Both tau and the ramp period scale with 1/I_in, so tau counted in ramps is
+the same across a range. It scales with the copy ratio, so
+tau_r(k) = tau_r(0) / 2^k. The table is set from the largest tau_r(0) of
+section 1, 119.8 ramps (ff_hot, the 0-to-1 step at k = 1 counted double).
+It is largest at ff_hot, where tau is longer (higher U_T) and the ramp
+shorter (lower MIM capacitance).
+
+The worst start is the window edge. After any restart the first whole ramp
+that does not time out lasts at most 128 clocks, and a range that converts
+has a settled period of at least 32 clocks, so w is at most 4 at the end of
+that ramp. While the gate approaches from that side every ramp lasts at
+least one settled period, so after H more ramps w - 1 is at most
+3 exp(-H / tau_r). The first valid result must lie within 0.3% of the
+settled reading, which needs
+
+    H(k) = ceil(tau_r(k) ln 1000) = ceil(6.91 tau_r(k)), and at least 1.
+
+A change of k alone, a gain step of 12.2%, needs 3.7 tau_r. Its ramps are
+at most 11% short, so the same H gives at least 6.1 tau_r.
+
+The table below gives H(k) as set in the ``HOLDOFF`` parameter of
+``alc_ctrl``, and the hold-off time at the bottom of each range at ss_cold
+(93.9 clocks a ramp).
+
+====  =======  ====  ==========
+k     tau_r    H     time, s
+====  =======  ====  ==========
+0     119.8    828   2.37
+1     59.9     414   1.19
+2     30.0     207   0.59
+3     15.0     104   0.30
+4     7.49     52    0.15
+5     3.74     26    0.075
+6     1.87     13    0.037
+7     0.94     7     0.020
+8     0.47     4     0.011
+9     0.23     2     0.006
+10    0.12     1     0.003
+11    0.06     1     0.003
+12    0.03     1     0.003
+====  =======  ====  ==========
+
+The pulse that ends the ramp in progress at a restart is counted on top of
+H(k), since that ramp is only part of a period. Fast ramps inside a
+hold-off count toward it. A ramp shortened by a high gain carries less
+settling, which the margin of the 12.2% case covers, and restarting on fast
+ramps would hold a bright input at its range for ever.
+
+3. Conversion control changes
+-----------------------------
+
+The table below lists what changed in ``alc_ctrl``. The port list and its
+order are unchanged.
+
+==========================  ==================================  ==================================
+Item                        Before                              Now
+==========================  ==================================  ==================================
+``HOLDOFF``                 8 bits a code, 104 bits, H(0) = 24  10 bits a code, 130 bits, H(0) = 828
+hold-off counter            9 bits                              11 bits
+longest period in window    127 clocks                          128 clocks, timeout at 129
+==========================  ==================================  ==================================
+
+The hold-off already restarted at every timeout, at k = 0 and in test mode
+too, and at every period flagged out of the window. The cases of section 4
+now hold that rule.
+
+4. Logic cases
+--------------
+
+``tests/logic/tb_alc_ctrl.sv`` runs alc_ctrl around a loop model in Icarus.
+The model makes each period from a table or from an input current through
+the ratio 2^(7-k), plus 3 us of dead time. For the settling cases it
+stretches the charge time by w, which recovers with tau_r(0) = 119.8 ramps
+of k = 0, and divides w by 1 + g at each change of k, with g = +12.2% when k
+falls and -4.6% when k rises. Monitors check every clock that the selects
+are a thermometer code, that k moves by one step and only after a hold-off
+or a full timeout, that every result comes after H(k) + 2 + N pulses, that
+every count is within one clock of its ideal and inside the window, and
+that ``code_refused`` and ``pulse_out`` are right.
+
+The cases and their results are listed in the table below, from
+``python3 -m pytest -q tests/test_logic.py``, which compiles both benches
+with ``iverilog -g2012`` and checks ``logic.failures = 0`` and
+``logic.unknown_outputs = 0``. The bench runs in about 30 seconds.
+
+==========================================  ==============================================  ======
+Case                                        Check                                           Result
+==========================================  ==============================================  ======
+window 31, 30.75, 31.25, 31.75 clocks       k rises, no flag                                pass
+window 32, 32.25, 127.75, 128 clocks        three results, k stays                          pass
+window 129, 128.25, 128.75, 129.25 clocks   k falls, no flag                                pass
+hold-off at k = 0, 1, 6, 7, 9, 12           first result after H(k) + 6 or + 7 pulses       pass
+ramps32 toggles                             cleared and set at ramps 2 and 10, n32 right    pass
+test mode toggles                           in at 8, to 10, out, during conversions         pass
+test codes 11 to 15                         13 to 15 held at 12 and flagged                 pass
+darkness                                    ``under`` at k = 0 with count 0                 pass
+overload, table and 200 nA                  ``over`` at k = 12, no other result             pass
+128 nA from darkness                        climbs to k = 12 and converts                   pass
+stuck pulse                                 ``under``, then converts when released          pass
+bursts                                      five bursts of 30 pulses 4 us apart, converts   pass
+random sequences                            12 rounds, each then 15 nA in window            pass
+chip 0.9 nA and 15 nA, N = 4 and 32         k = 6 and 9 with each corner's periods, 15%     pass
+power-up 16 pA                              first count within 0.3% of settled              pass
+dark to 16 pA, dark to 39 pA                first count within 0.3% of settled              pass
+leave test mode 16 pA                       first count within 0.3% (assumed 5% step)       pass
+reset test (``tb_reset.sv``)                no unknown output after reset                   pass
+==========================================  ==============================================  ======
+
+The table below gives the first settled results of the settling cases.
+
+=====================  =====  ===========  =====  =======
+Case                   N      first, s     count  error %
+=====================  =====  ===========  =====  =======
+power-up 16 pA         32     3.45         2564   +0.033
+dark to 16 pA          32     3.73         2564   +0.033
+dark to 39 pA          32     1.47         1054   +0.057
+leave test mode 16 pA  32     4.39         2563   -0.006
+=====================  =====  ===========  =====  =======
+
+The chip cases take the charge of each corner from its settled period at
+16 pA (section 1) less the dead time. Every step clears its window bound by
+15% at every corner. The tightest is ss_cold at k = 6 (106.8 clocks against
+111.3). The table below gives the first result after reset in the model.
+
+=======  ====================  ====================  ====================  ====================
+Corner   0.9 nA, N = 4         15 nA, N = 4          0.9 nA, N = 32        15 nA, N = 32
+=======  ====================  ====================  ====================  ====================
+tt       56.6 ms, k = 6, 376   18.3 ms, k = 9, 181   137.0 ms, 3011        56.9 ms, 1447
+ss_cold  64.0 ms, k = 6, 427   20.7 ms, k = 9, 205   155.3 ms, 3419        64.6 ms, 1643
+ff_hot   50.0 ms, k = 6, 331   16.0 ms, k = 9, 159   120.6 ms, 2644        49.9 ms, 1271
+=======  ====================  ====================  ====================  ====================
+
+5. Design notes
+---------------
+
+5.1 The first hold-off table read 35% off after darkness
+  The plan put tau at about 0.3 2^(7-k) ramps, and the first table held 24
+  ramps for k = 0. A copy of the design with that table, run outside the
+  repository in the logic bench of section 4, gave a first count of 3474
+  against 2563 settled after power-up at 16 pA (+35.5%, a reading 26%
+  low), +112% after darkness at 39 pA and +3.7% after leaving test mode.
+  The gate time constant is 2.5 to 4 times the plan's estimate. The table
+  of section 2 fixes it. A copy with every H at 60% of that table still
+  read 1.0% high after darkness at 39 pA, so the bench resolves the
+  table's size.
+
+5.2 Loop stalls in the settling bench at the default truncation error
+  At the default ``trtol`` of 7 and 20 us steps, the 1 nA ramps of k = 1
+  at ff_hot fell from 0.5 V to -20 mV in one step without a reset pulse,
+  four times in a 60 ms scratch run held at k = 1. At ss_cold one such step at 161.4 ms left the
+  one-shot latch with ``fire`` and ``armed`` both at 0.66 V and ``rst`` at
+  0.41 V, and no pulse came for the rest of the run. A 10 us step did not
+  help. A ``reltol`` of 1e-4 cured the steps but the operating point then
+  failed at ss_cold, and the transient started with ``in`` at 1.6 V. With
+  ``trtol = 1`` the same scratch run kept the ramp above -1.3 mV and took
+  25 s against 27 s, so the settling bench sets it.
+
+5.3 Stray pulses at ss_cold
+  With ``trtol = 1`` the ss_cold run still shows one pulse that rose twice
+  within 1.84 us and a ramp 6% long. Whether these come from the circuit or
+  from the step size is not settled. The logic would count a double rise
+  as two pulses in one clock, a period of 0, and raise k. The hold-off
+  does not guard against that once it has ended.
+
+6. Open points
+--------------
+
+- The gain step on leaving test mode was not simulated. The logic case
+  assumes 5%, which H(0) covers with a wide margin.
+- Only the step between k = 1 and 0 was simulated. The loop model applies
+  its gain steps at every k.
+- The settling figures come from the schematic. The extracted array has
+  not been run.
+- The chip bench reaches its first result at 0.9 nA 50 to 64 ms after
+  reset with N = 4 in the model, beyond the 30 ms of the plan. A reading
+  at 16 pA after darkness takes about 3.7 s, set by the gate itself.
