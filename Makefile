@@ -35,6 +35,6 @@ test:
 clean:
 	rm -rf build
 
-convert:
-	@test -f benches/chip.sp || (echo "the chip bench is not built yet"; exit 1)
+# one conversion of the whole circuit from reset at tt, both chip inputs
+convert: cells logic
 	signoff sim signoff/alc.toml chip --corner tt

@@ -13,7 +13,8 @@ The plan was reviewed by hand calculation before any circuit work, and the
 plan was then fixed. The table below gives each failing case, its severity,
 the fix, and the run that covers it. A run marked "not run yet" has no
 result in this repository, and its case stays on the open list in
-``signoff/pending`` under ``review_runs``.
+``signoff/pending`` under ``review_runs``. The results are in the mirror,
+reset and ranging run documents and in the design notes.
 
 .. list-table::
    :header-rows: 1
@@ -29,68 +30,78 @@ result in this repository, and its case stays on the open list in
        input unit faces one output unit.
      - serious
      - About 320 um2 of gate per unit, sized from a 30-sample run.
-     - Ratio bench, 30 samples at k = 0, 6, 7, 8, tt and ss_cold. Not run yet.
+     - Ratio bench, 30 samples at every code, tt and ss_cold. Run: sigma
+       at most 0.77% (tt) and 0.82% (ss_cold), both at k = 7.
    * - 2
      - Eight minimum p+ diffusions on ``in`` leak about 0.5 pA at ff, 70 C,
        so the 16 pA reading falls 3.3% after a 27 C trim.
      - serious
      - Every p+ diffusion on ``in`` and ``ramp`` is paired with an n+
        diffusion of matching leakage. Net budget 40 fA into ``in``.
-     - Leakage operating point at ff_hot, k = 0 and 12, then the linearity
-       row. Not run yet.
+     - Leakage operating point at ff_hot, every code. Run: the first cut
+       lost 761 fA from ``in``, now +1.9 to +11.0 fA, held by the own row
+       ``in_leakage``. Linearity at ff_hot +0.45%.
    * - 3
      - One switch per bank lets 126 unused output units leak into a ramp fed
        by 3.2 nA at k = 6.
      - serious
      - Each group has its own series switch, off when the group is unused.
-     - Leakage operating point at every k, output at 0.25 V and 0.5 V.
-       Not run yet.
+     - Leakage operating point at every k, output at 0, 0.25 and 0.5 V.
+       Run: at most 0.48 pA at 0.25 V and 0.5 V, but 5.6 to 7.9 pA with the
+       ramp at 0 V, about 1.3 pA averaged over a ramp. Open.
    * - 4
      - The accuracy budget summed to 1.6%, not 1.2%, giving 2.4% with
        quantisation.
      - moderate
      - The budget is a linear sum held to 1.2%.
-     - Reading rows at ss_cold and ff_hot. Bench written, no figure yet.
+     - Reading rows at every corner. Run: worst 2.16% at ss_cold, 70 C,
+       1.98 V, against 2%. Open.
    * - 5
      - A first stage with a gain of 200 to 350 clamps before the crossing
        and needs 8 to 14 us to slew back at ss_cold.
      - serious
      - First-stage gain of about 30 at most. The reset bench starts 50 mV
        below threshold and prints the comparator delay apart.
-     - Reset row at ss_cold. Not run yet.
+     - Reset row at ss_cold. Run: 7.38 us with the comparator delay of
+       5.24 us printed apart, residue -0.76 mV.
    * - 6
      - A 100-clock timeout sits 2% above the 98-clock period at 16 pA,
        k = 0, ss_cold.
      - serious
      - Timeout of 128 clocks.
-     - 16 pA, k = 0 period at ss_cold over 30 samples. Not run yet.
+     - 16 pA, k = 0 period at ss_cold over 30 samples. Run: at most 100.0
+       clocks. The model_sweep part waits for the model.
    * - 7
      - Chip inputs of 1.6 nA and 12 nA sit on window edges, and a 12 ms
        run ends before the first valid result.
      - serious
      - Inputs of 0.9 nA (ends at k = 6) and 15 nA (ends at k = 9), run
        until the first valid result.
-     - Chip bench at three corners. Not built yet.
+     - Chip bench at three corners, and the chip sequences in the Icarus
+       bench with each corner's periods. Run: right codes at every corner.
    * - 8
      - Stepping k from 1 to 0 couples 23 to 66 fC onto the common gate, so
        the first result reads 1.4 to 4.7% high.
      - serious
      - Hold-off of H(k) ramps after each change of k or mode, set by a
        settling bench. ``pd`` parks on a replica unit in test mode.
-     - Settling transient from k = 1 to 0 and back at ss_cold and ff_hot.
-       Not run yet.
+     - Settling transient from k = 1 to 0 and back at tt, ss_cold and
+       ff_hot. Run: gain step of 10.5 to 12.2%, time constant of 75 to 120
+       ramps at k = 0, so H(0) is 828 ramps. Logic case leaving test mode
+       passes. The model case waits for the model.
    * - 9
      - Changing ramps32 or test mode during a conversion gives a count of
        the wrong N.
      - moderate
      - The three inputs are latched at the start of a conversion, a change
        abandons it, and ``n32`` reports N.
-     - Logic cases in Icarus. Not run yet.
+     - Logic cases in Icarus, under ``make test``. Run: every case passes.
    * - 10
      - The reading bench alone costs about 240 CPU minutes.
      - moderate
      - Mismatch at tt only, ramps preset 50 mV below threshold.
-     - Wall time of each bench in the first CI run. Not run yet.
+     - Wall time of each bench in the CI run of this delivery, in the
+       bench time summary that CI prints.
 
 2. Cases of the second review
 -----------------------------
@@ -114,8 +125,10 @@ The second review worked three cases through the plan by reading alone.
      - The hold-off restarts at every timeout and every out-of-window
        period, and H(k) covers about six time constants from the window
        edge.
-     - Logic case of a slowly settling period in Icarus, and power-up and
-       dark-to-16 pA transients. Not run yet.
+     - Logic cases of power-up and darkness then 16 pA with a slowly
+       settling period model in Icarus. Run: the first count lies within
+       0.06% of the settled one. The table of the plan's estimate read 35%
+       off. No transistor transient of power-up has been run.
    * - 12
      - A reading that is 4% low passes a row with max = 2 if the figure
        is the signed maximum or the worst value with its sign.
@@ -130,5 +143,6 @@ The second review worked three cases through the plan by reading alone.
      - serious
      - In normal mode the test pin is tied to vss through 100 ohm in every
        bench, as a board would tie it.
-     - Linearity, reading and leakage benches with the pin tied. Benches
-       written, no figure yet.
+     - Linearity, reading and leakage benches with the pin tied. Run: the
+       first cut lost 761 fA from ``in`` at ff_hot, and the fix holds it at
+       +11 fA. The case is the own row ``in_leakage``.

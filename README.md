@@ -30,38 +30,48 @@ itest ┘      ▲                  ▲  seli/selo          ├─ ramp_cap (10 
 
 ## 2 Results
 
-The table below gives the state of each row of the specification. No figure
-has been measured on transistors yet, because the analog leaf cells are not
-committed. Every row stands on the open list in `signoff/pending`.
+The table below gives each row of the specification with its figure on the
+schematic netlists of `make cells`, and the run that made it. Every run is
+`signoff sim signoff/alc.toml BENCH --corner CORNER` on this repository, and
+`signoff run signoff/alc.toml` in CI repeats all of them. A row that is not
+met stands on the open list in `signoff/pending` with its best figure.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| Linearity at ratio 128 | within 1% | not measured | none yet |
-| Reading error after trim | within 2% | not measured | none yet |
-| Untrimmed ratio sigma | at most 2% | not measured | none yet |
-| Reset time | at most 10 us | not measured | none yet |
-| Reset residue | within 2 mV | not measured | none yet |
-| Test mode against normal mode | within 0.2% | not measured | none yet |
-| Analog power | at most 100 nW | not measured | none yet |
-| Model agreement | within 0.5% | not measured | none yet |
-| Conversion at tt | within 10% | not measured | none yet |
+| Conversion from reset, tt | within 10% | +4.14% (15 nA, k = 9), +3.55% (0.9 nA, k = 6) | chip, tt |
+| Conversion from reset, every corner | within 30% | @CHIP_ALL@ | chip, tt, ss_cold and ff_hot |
+| Linearity at ratio 128 | within 1% | +0.45% | linearity, ff_hot |
+| Reading error after trim | at most 2% | 2.16%, not met (ss_cold, 70 C, 1.98 V) | reading, every corner, `--samples 0` |
+| Reading error, 5 mismatch samples | at most 2% | 2.01% in one of 19 runs, one run lost a pulse | reading, tt |
+| Untrimmed ratio sigma | at most 2% | 0.77% (k = 7) | ratio, tt, 30 samples |
+| Reset time | at most 10 us | 7.38 us | reset, ss_cold |
+| Reset residue | within 2 mV | -0.76 mV | reset, ss_cold |
+| Test mode against normal mode | within 0.2% | -0.11% (tt), -0.02% (ss_cold), -0.06% (ff_hot) | testmode |
+| Analog power at 1.6 nA | at most 100 nW | 65.5 nW | power, tt |
+| Noise over 32 ramps (stretch) | at most 0.2% | 0.024% (estimate) | noise, every corner |
+| Leakage into `in`, own row | within 40 fA | 11.0 fA (k = 12) | leakage, ff_hot, every code |
+| Model agreement, model reading | within 0.5%, 2% | the model is not built yet | none |
+| Logic benches and flow | 0 failures, slack at least 0 | not built as benches yet | none |
+
+The design review's runs are in `doc/`: the mirror runs (ratio spread,
+leakage, the 16 pA period), the reset loop runs, the ranging runs
+(settling, the hold-off table and the logic cases), the review table and the
+design notes, which keep every failure with its cause and fix.
 
 ## 3 Use
 
 Two commands do all the set-up on a fresh machine. The first passes the
-tests, and the second runs one conversion of the whole circuit at the
-typical corner and prints the code and count.
+tests and runs the whole sign-off, and the second runs one conversion of the
+whole circuit at the typical corner and prints the code and count of each
+chip input.
 
     bash .ci/run
     make convert
 
-`make convert` needs the chip bench, which is not built yet, so it stops
-with an error today.
-
 The project needs `signoff`, the sign-off command of this machine. `.ci/run`
-runs `signoff run` on each configuration in `signoff/`. Only a last line of
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failed item is
-on the open list in `signoff/pending`.
+runs the tests (`make test`) and `signoff run` on each configuration in
+`signoff/`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that every failed item is on the open list in `signoff/pending`.
 
 ## 4 Layout of the repository
 
