@@ -39,7 +39,7 @@ met stands on the open list in `signoff/pending` with its best figure.
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | Conversion from reset, tt | within 10% | +4.14% (15 nA, k = 9), +3.55% (0.9 nA, k = 6) | chip, tt |
-| Conversion from reset, every corner | within 30% | @CHIP_ALL@ | chip, tt, ss_cold and ff_hot |
+| Conversion from reset, every corner | within 30% | +16.7% (ss_cold), -9.6% (ff_hot), right codes | chip, ss_cold and ff_hot, with the first hold-off table |
 | Linearity at ratio 128 | within 1% | +0.45% | linearity, ff_hot |
 | Reading error after trim | at most 2% | 2.16%, not met (ss_cold, 70 C, 1.98 V) | reading, every corner, `--samples 0` |
 | Reading error, 5 mismatch samples | at most 2% | 2.01% in one of 19 runs, one run lost a pulse | reading, tt |
