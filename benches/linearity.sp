@@ -11,6 +11,7 @@
 .save v(pulse) @iphoto[current] @itester[current]
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt = 9

@@ -16,6 +16,7 @@ rtemp tprobe 0 1meg
 .save v(pulse) @iphoto[current] @itester[current] v(supply) v(tprobe)
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt = 9

@@ -23,6 +23,8 @@ cascodes the output units} -400 -140 0 0 0.25 0.25 {}
 T {Group gates are 4 long with 0.42 n gates. The input p gates are
 0.52 wide, so that at ff and 70 C their p+ junction feeds in as much
 as the n+ junction draws. Equal widths left 6 fA a gate} -400 -80 0 0 0.25 0.25 {}
+T {Output group p gates are 0.6 wide. At 0.42 each off gate drew
+1.7 pA of GIDL into out at ss and 1.98 V} -400 -20 0 0 0.25 0.25 {}
 T {input side, diode connected through its own switches} 0 -260 0 0 0.3 0.3 {}
 T {always on} -60 -120 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MIDT L=20 W=8 nf=1 mult=1
@@ -299,7 +301,7 @@ C {devices/lab_pin.sym} 420 1170 0 0 {name=l149 sig_type=std_logic lab=og0}
 C {devices/lab_pin.sym} 380 1200 0 0 {name=l150 sig_type=std_logic lab=selo_n[0]}
 C {devices/lab_pin.sym} 420 1230 0 0 {name=l151 sig_type=std_logic lab=od0}
 C {devices/lab_pin.sym} 420 1200 0 0 {name=l152 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1350 0 0 {name=MO0P L=4 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 400 1350 0 0 {name=MO0P L=4 W=0.6 nf=1 mult=1
 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'"
 nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1320 0 0 {name=l153 sig_type=std_logic lab=out}
@@ -335,7 +337,7 @@ C {devices/lab_pin.sym} 820 1170 0 0 {name=l169 sig_type=std_logic lab=og1}
 C {devices/lab_pin.sym} 780 1200 0 0 {name=l170 sig_type=std_logic lab=selo_n[1]}
 C {devices/lab_pin.sym} 820 1230 0 0 {name=l171 sig_type=std_logic lab=od1[1:0]}
 C {devices/lab_pin.sym} 820 1200 0 0 {name=l172 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1350 0 0 {name=MO1P L=4 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 800 1350 0 0 {name=MO1P L=4 W=0.6 nf=1 mult=1
 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'"
 nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 1320 0 0 {name=l173 sig_type=std_logic lab=out}
@@ -371,7 +373,7 @@ C {devices/lab_pin.sym} 1220 1170 0 0 {name=l189 sig_type=std_logic lab=og2}
 C {devices/lab_pin.sym} 1180 1200 0 0 {name=l190 sig_type=std_logic lab=selo_n[2]}
 C {devices/lab_pin.sym} 1220 1230 0 0 {name=l191 sig_type=std_logic lab=od2[3:0]}
 C {devices/lab_pin.sym} 1220 1200 0 0 {name=l192 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1350 0 0 {name=MO2P L=4 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1350 0 0 {name=MO2P L=4 W=0.6 nf=1 mult=1
 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'"
 nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1320 0 0 {name=l193 sig_type=std_logic lab=out}
@@ -407,7 +409,7 @@ C {devices/lab_pin.sym} 1620 1170 0 0 {name=l209 sig_type=std_logic lab=og3}
 C {devices/lab_pin.sym} 1580 1200 0 0 {name=l210 sig_type=std_logic lab=selo_n[3]}
 C {devices/lab_pin.sym} 1620 1230 0 0 {name=l211 sig_type=std_logic lab=od3[7:0]}
 C {devices/lab_pin.sym} 1620 1200 0 0 {name=l212 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 1350 0 0 {name=MO3P L=4 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1350 0 0 {name=MO3P L=4 W=0.6 nf=1 mult=1
 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'"
 nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1320 0 0 {name=l213 sig_type=std_logic lab=out}
@@ -443,7 +445,7 @@ C {devices/lab_pin.sym} 2020 1170 0 0 {name=l229 sig_type=std_logic lab=og4}
 C {devices/lab_pin.sym} 1980 1200 0 0 {name=l230 sig_type=std_logic lab=selo_n[4]}
 C {devices/lab_pin.sym} 2020 1230 0 0 {name=l231 sig_type=std_logic lab=od4[15:0]}
 C {devices/lab_pin.sym} 2020 1200 0 0 {name=l232 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 1350 0 0 {name=MO4P L=4 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1350 0 0 {name=MO4P L=4 W=0.6 nf=1 mult=1
 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'"
 nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1320 0 0 {name=l233 sig_type=std_logic lab=out}
@@ -479,7 +481,7 @@ C {devices/lab_pin.sym} 2420 1170 0 0 {name=l249 sig_type=std_logic lab=og5}
 C {devices/lab_pin.sym} 2380 1200 0 0 {name=l250 sig_type=std_logic lab=selo_n[5]}
 C {devices/lab_pin.sym} 2420 1230 0 0 {name=l251 sig_type=std_logic lab=od5[31:0]}
 C {devices/lab_pin.sym} 2420 1200 0 0 {name=l252 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 1350 0 0 {name=MO5P L=4 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1350 0 0 {name=MO5P L=4 W=0.6 nf=1 mult=1
 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'"
 nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 1320 0 0 {name=l253 sig_type=std_logic lab=out}
@@ -515,7 +517,7 @@ C {devices/lab_pin.sym} 2820 1170 0 0 {name=l269 sig_type=std_logic lab=og6}
 C {devices/lab_pin.sym} 2780 1200 0 0 {name=l270 sig_type=std_logic lab=selo_n[6]}
 C {devices/lab_pin.sym} 2820 1230 0 0 {name=l271 sig_type=std_logic lab=od6[63:0]}
 C {devices/lab_pin.sym} 2820 1200 0 0 {name=l272 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 1350 0 0 {name=MO6P L=4 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2800 1350 0 0 {name=MO6P L=4 W=0.6 nf=1 mult=1
 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'"
 nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 1320 0 0 {name=l273 sig_type=std_logic lab=out}

@@ -44,7 +44,7 @@ Verilog saw the rise from 0 to unknown and from unknown to 1 as two rising
 edges. Both thresholds now sit at half the supply.
 
 4. Linearity at ff_hot missed before the leakage on ``in`` was balanced
-----------------------------------------------------------------------
+-----------------------------------------------------------------------
 
 The first linearity run (``signoff sim signoff/alc.toml linearity --corner
 ff_hot``) gave periods of 2127 us at 16 pA and 1098.5 us at 32 pA, an

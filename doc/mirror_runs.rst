@@ -184,7 +184,10 @@ Node       p+ (W in um)                     n+ (W in um)
            two input-switch gates
 ``pd``     2 x 0.52: photodiode and park    2 x 0.42: the matching n gates
            gates
-``ramp``   8 x 0.42: output group gates.    8 x 0.42: output group gates.
+``ramp``   1 x 0.42 and 7 x 0.6: output     8 x 0.42: output group gates.
+           group gates (the seven widened
+           against GIDL, see the reading
+           run document).
            2 x 1.0: the balance device of   1 x 2.0: the reset switch
            the reset switch (L = 0.5)       (L = 1)
 =========  ===============================  ================================
