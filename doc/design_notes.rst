@@ -75,3 +75,26 @@ half on. The benches that time whole periods (power, testmode, linearity,
 reading, chip) run with the default step of up to 1 us, which is 5 to 8
 times faster. At tt the testmode bench gave -0.108% with the default step
 and -0.052% with a 50 ns limit, and each period moved by less than 0.1%.
+
+7. The control saw no pulse when its reset had no edge
+------------------------------------------------------
+
+In the first chip runs the control timed out every 128 clocks although
+pulses came every 12 clocks. The Gray counter on the pulse takes its
+asynchronous reset from a falling edge of ``rst_n``, and d_cosim sets the
+inputs to 0 before the first process waits on them, so the counter was
+never reset and counted from an unknown value. The chip bench now starts
+with ``rst_n`` high and pulls it low at 1 us, as a power-on reset does.
+A testbench that holds ``rst_n`` low from time zero will see the same
+unknown count in any simulator. Synthesised flip-flops reset on the level.
+
+8. One-shot glitches in the reading bench
+-----------------------------------------
+
+The CI run of commit 698c8c2 gave a period of almost zero, or a few percent
+off, in 4 of 32 reading runs, each at a k = 7 or k = 12 point, and the
+settling run at ss_cold saw one pulse rise twice within 1.84 us. The
+one-shot fired a second pulse a few ns after the first. Whether this is a
+race in the one-shot or the step size of the transient is not settled, and
+the reading rows stay open on it. The diagnosis so far is in the reset run
+document.

@@ -47,15 +47,16 @@ reset and ranging run documents and in the design notes.
      - serious
      - Each group has its own series switch, off when the group is unused.
      - Leakage operating point at every k, output at 0, 0.25 and 0.5 V.
-       Run: at most 0.48 pA at 0.25 V and 0.5 V, but 5.6 to 7.9 pA with the
-       ramp at 0 V, about 1.3 pA averaged over a ramp. Open.
+       Run: after the output group p gates were widened against GIDL,
+       0.14 pA at 0.25 V and 0.06 pA at 0.5 V, but 5.6 pA with the ramp at
+       0 V, about 1 pA averaged over a ramp. Open.
    * - 4
      - The accuracy budget summed to 1.6%, not 1.2%, giving 2.4% with
        quantisation.
      - moderate
      - The budget is a linear sum held to 1.2%.
-     - Reading rows at every corner. Run: worst 2.16% at ss_cold, 70 C,
-       1.98 V, against 2%. Open.
+     - Reading rows at every corner. Run: 1.57% or better in 10 of 12
+       runs of the CI run, and a one-shot glitch in the other two. Open.
    * - 5
      - A first stage with a gain of 200 to 350 clamps before the crossing
        and needs 8 to 14 us to slew back at ss_cold.
@@ -100,8 +101,8 @@ reset and ranging run documents and in the design notes.
      - The reading bench alone costs about 240 CPU minutes.
      - moderate
      - Mismatch at tt only, ramps preset 50 mV below threshold.
-     - Wall time of each bench in the CI run of this delivery, in the
-       bench time summary that CI prints.
+     - Wall time of each bench in the CI run of this delivery. Run: the
+       table of section 3.
 
 2. Cases of the second review
 -----------------------------
@@ -146,3 +147,31 @@ The second review worked three cases through the plan by reading alone.
      - Linearity, reading and leakage benches with the pin tied. Run: the
        first cut lost 761 fA from ``in`` at ff_hot, and the fix holds it at
        +11 fA. The case is the own row ``in_leakage``.
+
+3. CPU time of CI
+-----------------
+
+The table below rebuilds the plan's CPU budget from the CI run of commit
+698c8c2 on 8 cores, as the bench time summary of ``.ci/run`` printed it.
+A run's time runs from the writing of its deck to the last write of its
+log, so queueing is left out. The chip bench's time is that of its two
+ngspice runs, which run side by side.
+
+=========  ====  ===========  ==================
+Bench      Runs  CPU minutes  Plan's CPU minutes
+=========  ====  ===========  ==================
+ratio      390   13.9         20
+reading    32    62.7         120
+chip       6     39.0         40
+noise      3     5.1
+reset      1     2.3
+testmode   3     2.1
+leakage    13    1.2
+linearity  1     0.7
+power      1     0.5
+=========  ====  ===========  ==================
+
+The spec check took 1165 s of wall time, the planted fault 90 s, and the
+whole of ``.ci/run`` 21.5 minutes, against the aim of 30. The model_sweep,
+model, logic and flow benches are not built yet, and the plan gives them
+about 70 CPU minutes.

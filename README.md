@@ -31,32 +31,34 @@ itest ┘      ▲                  ▲  seli/selo          ├─ ramp_cap (10 
 ## 2 Results
 
 The table below gives each row of the specification with its figure on the
-schematic netlists of `make cells`, and the run that made it. Every run is
-`signoff sim signoff/alc.toml BENCH --corner CORNER` on this repository, and
-`signoff run signoff/alc.toml` in CI repeats all of them. A row that is not
-met stands on the open list in `signoff/pending` with its best figure.
+schematic netlists of `make cells`. Every figure comes from the CI run of
+commit 698c8c2 (`.ci/run` on a fresh clone, which runs `signoff run
+signoff/alc.toml`), unless the row names another run. That run ended in
+`SIGNOFF OPEN`: 9 of 19 rows passed, and every failed row stands on the
+open list in `signoff/pending` with its best figure.
 
-| Row | Limit | Figure | Run |
+| Row | Limit | Figure | Corners |
 |---|---|---|---|
-| Conversion from reset, tt | within 10% | +4.14% (15 nA, k = 9), +3.55% (0.9 nA, k = 6) | chip, tt |
-| Conversion from reset, every corner | within 30% | +16.7% (ss_cold), -9.6% (ff_hot), right codes | chip, ss_cold and ff_hot, with the first hold-off table |
-| Linearity at ratio 128 | within 1% | +0.45% | linearity, ff_hot |
-| Reading error after trim | at most 2% | 2.16%, not met (ss_cold, 70 C, 1.98 V) | reading, every corner, `--samples 0` |
-| Reading error, 5 mismatch samples | at most 2% | 2.01% in one of 19 runs, one run lost a pulse | reading, tt |
-| Untrimmed ratio sigma | at most 2% | 0.77% (k = 7) | ratio, tt, 30 samples |
-| Reset time | at most 10 us | 7.38 us | reset, ss_cold |
-| Reset residue | within 2 mV | -0.76 mV | reset, ss_cold |
-| Test mode against normal mode | within 0.2% | -0.11% (tt), -0.02% (ss_cold), -0.06% (ff_hot) | testmode |
-| Analog power at 1.6 nA | at most 100 nW | 65.5 nW | power, tt |
-| Noise over 32 ramps (stretch) | at most 0.2% | 0.024% (estimate) | noise, every corner |
-| Leakage into `in`, own row | within 40 fA | 11.0 fA (k = 12) | leakage, ff_hot, every code |
-| Model agreement, model reading | within 0.5%, 2% | the model is not built yet | none |
-| Logic benches and flow | 0 failures, slack at least 0 | not built as benches yet | none |
+| Conversion from reset, tt | within 10% | +4.14% (15 nA ends at k = 9), +3.55% (0.9 nA ends at k = 6) | tt |
+| Conversion from reset | within 30% | +16.73% (ss_cold), -9.64% (ff_hot), right codes | all |
+| Linearity at ratio 128 | within 1% | +0.47% | ff_hot |
+| Reading error after trim | at most 2% | not met: 1.57% or better in 10 of 12 runs, but the one-shot fired twice or late in two runs at 0 C, 1.62 V | all, at 0 and 70 C, 1.62 and 1.98 V |
+| Reading error, mismatch | at most 2% | not met: 1.93% or better in 18 of 20 runs, one-shot glitches in two | tt, 5 samples |
+| Untrimmed ratio sigma | at most 2% | 0.77% (k = 7) | tt, 30 samples |
+| Reset time | at most 10 us | 7.40 us (comparator delay 5.24 us) | ss_cold |
+| Reset residue | within 2 mV | -0.76 mV | ss_cold |
+| Test mode against normal mode | within 0.2% | -0.002 to +0.042% | all |
+| Analog power at 1.6 nA | at most 100 nW | 64.3 nW | tt |
+| Noise over 32 ramps (stretch) | at most 0.2% | 0.025% (an estimate from .noise) | all |
+| Leakage into `in` (own row) | within 40 fA | +1.9 to +11.0 fA over the 13 codes | ff_hot |
+| Reading error, model, and model agreement | at most 2%, within 0.5% | the model is not built yet | none |
+| Logic benches and flow | no failure, no negative slack | not built as benches of the configuration yet | none |
 
 The design review's runs are in `doc/`: the mirror runs (ratio spread,
-leakage, the 16 pA period), the reset loop runs, the ranging runs
-(settling, the hold-off table and the logic cases), the review table and the
-design notes, which keep every failure with its cause and fix.
+leakage, the 16 pA period, the test path), the reset loop runs, the ranging
+runs (settling, the hold-off table and the logic cases), the reading runs,
+the review table and the design notes, which keep every failure with its
+cause and fix.
 
 ## 3 Use
 
