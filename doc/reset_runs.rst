@@ -228,3 +228,132 @@ residue stays at -0.76 mV.
   sweep of 41 points brings the whole bench to about 1.5 minutes. The photodiode
   source has no ac value, so .noise names the sweep source as its input,
   whose input-referred spectrum is not used.
+
+8. Double pulses in the reading runs
+------------------------------------
+
+A CI run of ``signoff run signoff/alc.toml`` in a clean clone gave four
+reading points whose last period was almost zero or a few percent long. All
+four are normal-mode transients, which run with the default step limit of
+1 us. The table below names the runs (folders under
+``build/signoff/alc/spec/reading``) and the event in each.
+
+============================  =====  ==========  =========  =================================
+Run                           Point  error_pct   period us  Event
+============================  =====  ==========  =========  =================================
+ss_cold_temp_0_vdd_1.62       7_2    157264      1.85       fires again 16 ns after the pulse
+tt_temp_0_vdd_1.62_sample_1   12_4   2.70e6      0.047      2 ns pulse, then the real one
+tt_temp_70_vdd_1.98_sample_4  7_2    105348      2.43       fires again 2 ns after the pulse
+ff_hot_temp_0_vdd_1.62        12_4   -4.54       1206.0     partial reset with no pulse
+============================  =====  ==========  =========  =================================
+
+Each folder holds the whole deck. The decks were rerun by ``ngspice -b``
+with the start-up file that signoff writes (``set ngbehavior=hsa``, found
+through ``SPICE_USERINIT_DIR``) and with the one-shot nodes saved. Three
+decks rerun whole, and copies of all four cut down to the one transient,
+gave the same time points and pulse edges as in CI. These scratch decks are
+kept outside the repository.
+
+In every case the latch (``armed``, ``fire``) changed state within one
+accepted time step while both of its inputs (``trig``, ``done``) stayed
+within 5 mV of ground, and landed near its metastable point. The table below
+gives that step and the state after it.
+
+============================  ========  =======  ======  =======  ===========================
+Run                           time us   step ns  fire V  armed V  What followed
+============================  ========  =======  ======  =======  ===========================
+ss_cold_temp_0_vdd_1.62       3207.604  29.5     0.63    0.71     latch set again
+tt_temp_0_vdd_1.62_sample_1   1526.916  5.1      0.77    0.47     ramp 0.524 to 0.428 V,
+                                                                  then the comparator trips
+tt_temp_70_vdd_1.98_sample_4  2752.394  0.8      0.56    1.09     latch set again, then held
+                                                                  at 0.82 and 0.80 V to the
+                                                                  end of the run
+ff_hot_temp_0_vdd_1.62        1271.658  2.1      0.77    0.36     ``rst`` 1.05 V, ramp 0.502
+                                                                  to 0.479 V, latch cleared
+============================  ========  =======  ======  =======  ===========================
+
+The chain that ends a pulse never moved in these transients. In the whole
+ss_cold transient ``done`` stayed below 11 mV, ``width_end`` below 1.3 mV
+and ``gap_ramp`` above 1.618 V. Because ``fire`` can fall only when ``done``
+rises, every pulse of these transients ended by such a jump, the good ones
+as well. They ended when ``width_ramp`` reached about 0.57 V, 0.25 to
+0.34 us early (after 1.84 us at ss_cold in place of 2.18 us), and in some of
+them the latch set about 40 ns before ``trip`` rose. The ff_hot event moved
+the ramp 23 mV down, so the crossing came 52 us late, which gives the
+-4.54%.
+
+Each event was then rerun at the same instant with finer steps. A detached
+PWL source (1 Mohm load) with a corner every 20 ns or 5 ns forced the time
+points over 9 to 12 us around the event, and the 1 us limit stayed
+elsewhere. The source also moved earlier time points slightly (the first
+ss_cold pulse rose at 295.234 us in place of 295.272 us). Every rerun gave
+one pulse, which ended through ``done``. The table below gives the pulse,
+the time ``done`` stayed high, ``gap_ramp`` when ``width_end`` fell, and the
+reading error of the period against the CI trim.
+
+============================  =======  ========  ========  ===========  ========  =========
+Run                           spacing  pulse us  done      gap_ramp at  period    error_pct
+                              ns                 high us   width_end    us
+                                                           fall mV
+============================  =======  ========  ========  ===========  ========  =========
+ss_cold_temp_0_vdd_1.62       20       2.179     4.76      -11          2910.66   0.095
+ss_cold_temp_0_vdd_1.62       5        2.178     4.74      -12          2910.66   0.095
+tt_temp_0_vdd_1.62_sample_1   20       1.967     4.28      -10          1339.13   -0.24
+tt_temp_70_vdd_1.98_sample_4  20       2.584     5.55      -12          2532.92   1.36
+ff_hot_temp_0_vdd_1.62        20       1.675     3.72      -13          1153.82   -0.22
+ff_hot_temp_0_vdd_1.62        5        1.676     3.71      -12          1153.82   -0.22
+============================  =======  ========  ========  ===========  ========  =========
+
+Neither race of the one-shot occurs. The low-interval capacitor is fully
+discharged when the pulse ends, and ``trip`` fell 0.14 to 0.16 us after the
+pulse rose, more than 5 us before the low interval ended. At tt, 70 C and
+1.98 V ``trip`` reached only 1.24 V and then dipped below vdd/2 for 8 ns as
+the reset pulled the ramp down. ``armed`` was already below 2 mV by then, so
+the set latch ignored the dip. The double pulses are a numerical artefact of
+the long steps, and the one-shot needs no change.
+
+A step limit of 20 ns over the whole transient costs too much. The first
+300 us of the ss_cold point took 52.1 s and 15,109 time points with it,
+against 3.97 s and 445 points at 1 us. At that rate a reading run, 23.3 ms
+of simulated time in nine transients, would take about 67 minutes in place
+of the 78 to 127 s of the CI run (51 CPU minutes for its 32 runs, from the
+file times of the run folders), about 36 CPU hours in all. A 5 ns limit was
+not timed, and it needs four times the time points again.
+
+A tighter charge tolerance removes the jumps at far lower cost. With
+``chgtol=1e-16`` in place of the default 1e-14 C, the four transients,
+rerun with the 1 us limit, gave one pulse for each ramp. Each pulse set 1.6
+to 2.6 ns after ``trip`` rose and ended through ``done``, with ``gap_ramp``
+at -11 to -15 mV. The table below gives the run time of each transient.
+
+============================  =====  ===========  ===========  ===========
+Run                           Point  default s    chgtol s     ratio
+============================  =====  ===========  ===========  ===========
+ss_cold_temp_0_vdd_1.62       7_2    15.9         28.5         1.79
+tt_temp_0_vdd_1.62_sample_1   12_4   11.9         19.0         1.60
+tt_temp_70_vdd_1.98_sample_4  7_2    13.9         20.9         1.51
+ff_hot_temp_0_vdd_1.62        12_4   10.0         16.9         1.69
+============================  =====  ===========  ===========  ===========
+
+The four together took 1.65 times as long. At that ratio the reading bench
+would need about 84 CPU minutes, within the 120 that the ALC architecture
+plan, section 5, gives it, although the trim transients were not timed with
+the new tolerance. The small transistors of the latch and the detectors hold
+charges of a few femtocoulombs, below the default floor of 10 fC, which is
+the likely reason that the truncation-error control let the long steps
+through. ``chgtol=1e-15`` still jumped at ss_cold (``done`` never rose).
+``reltol=1e-4`` started the ss_cold transient from another operating point,
+with the ramp held at 6.7 mV for the whole run, and was not pursued.
+
+The early end of the jumped pulses also shortens the periods. The
+fine-step reruns, whose first pulse still ended by a jump, gave periods
+0.27 to 0.41 us (0.01 to 0.03%) shorter than the runs with
+``chgtol=1e-16``. The CI trim ran with the same steps, so much of this
+error should cancel in the reading, which was not checked.
+
+The proposed fix is ``chgtol=1e-16`` in the spice options of the
+configuration, which reaches every bench. It has not been made, and no
+bench has been run whole with it. The linearity, period16, power,
+testmode, noise and chip benches also run the loop with 1 us steps and
+were not checked for the same jumps. A reading bench that saved ``done``
+could also fail any pulse that ends without it.
