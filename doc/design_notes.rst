@@ -94,7 +94,11 @@ unknown count in any simulator. Synthesised flip-flops reset on the level.
 The CI run of commit 698c8c2 gave a period of almost zero, or a few percent
 off, in 4 of 32 reading runs, each at a k = 7 or k = 12 point, and the
 settling run at ss_cold saw one pulse rise twice within 1.84 us. The
-one-shot fired a second pulse a few ns after the first. Whether this is a
-race in the one-shot or the step size of the transient is not settled, and
-the reading rows stay open on it. The diagnosis so far is in the reset run
-document.
+one-shot fired a second pulse a few ns after the first. Reruns of the same
+instants with 20 ns or 5 ns steps gave one clean pulse each, so the circuit
+has no race. With steps of up to 1 us the latch, whose nodes hold a few fC,
+jumps in one step below the default charge tolerance of 10 fC, and even the
+good pulses ended by such a jump, 0.25 to 0.34 us early. ``chgtol=1e-16``
+removed all four glitches in scratch runs at 1.65 times the run time. It is
+not yet in the configuration, so the reading rows stay open on it. The
+diagnosis is in the reset run document.
