@@ -12,17 +12,18 @@ xselect vdd vss seli[4] seli[3] seli[2] seli[1] seli[0]
 + selo[6] selo[5] selo[4] selo[3] selo[2] selo[1] selo[0] tm
 + si[4] si[3] si[2] si[1] si[0] si_n[4] si_n[3] si_n[2] si_n[1] si_n[0]
 + so[6] so[5] so[4] so[3] so[2] so[1] so[0] so_n[6] so_n[5] so_n[4] so_n[3] so_n[2] so_n[1] so_n[0]
-+ tm_on tm_off select_driver
++ tm_on tm_off vcas ci[4] ci[3] ci[2] ci[1] ci[0]
++ co[6] co[5] co[4] co[3] co[2] co[1] co[0] select_driver
 
 * ─── Input and mirror ──────────────────────────────────────────────────────
 xinput vdd vss pd itest in tm_on tm_off input_switch
 xmirror vdd vss in ramp si[4] si[3] si[2] si[1] si[0] si_n[4] si_n[3] si_n[2] si_n[1] si_n[0]
 + so[6] so[5] so[4] so[3] so[2] so[1] so[0] so_n[6] so_n[5] so_n[4] so_n[3] so_n[2] so_n[1] so_n[0]
-+ mirror_array
++ vcas ci[4] ci[3] ci[2] ci[1] ci[0] co[6] co[5] co[4] co[3] co[2] co[1] co[0] mirror_array
 
 * ─── Ramp and reset loop ───────────────────────────────────────────────────
 xcap     ramp vss ramp_cap
-xbias    vdd ibias pbias bias
+xbias    vdd vss ibias pbias vcas bias
 xcompare vdd vss ramp vref pbias trip comparator
 xpulse   vdd vss trip pbias rst pulse one_shot
 xreset   vdd vss ramp rst reset_switch

@@ -20,7 +20,7 @@ vramp    rampsrc 0       dc 0.49 pwl(0 0.49 100u {0.49 + slope * 100u})
 rramp    rampsrc ramp    10k
 
 * ─── Comparator with its real neighbours ───────────────────────────────────
-xbias    vdd ibias pbias bias
+xbias    vdd 0 ibias pbias vcas bias
 xcap     ramp 0 ramp_cap
 xcompare vdd 0 ramp vref pbias trip comparator
 xpulse   vdd 0 trip pbias rst pulse one_shot

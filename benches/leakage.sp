@@ -46,11 +46,15 @@ xselect vdd 0 seli4 seli3 seli2 seli1 seli0
 + selo6 selo5 selo4 selo3 selo2 selo1 selo0 tm
 + si4 si3 si2 si1 si0 si_n4 si_n3 si_n2 si_n1 si_n0
 + so6 so5 so4 so3 so2 so1 so0 so_n6 so_n5 so_n4 so_n3 so_n2 so_n1 so_n0
-+ tm_on tm_off select_driver
++ tm_on tm_off vcas ci4 ci3 ci2 ci1 ci0 co6 co5 co4 co3 co2 co1 co0 select_driver
 xinput vdd 0 pd itest in tm_on tm_off input_switch
 xmirror vdd 0 in out si4 si3 si2 si1 si0 si_n4 si_n3 si_n2 si_n1 si_n0
 + so6 so5 so4 so3 so2 so1 so0 so_n6 so_n5 so_n4 so_n3 so_n2 so_n1 so_n0
-+ mirror_array
++ vcas ci4 ci3 ci2 ci1 ci0 co6 co5 co4 co3 co2 co1 co0 mirror_array
+
+* ─── Cascode gate level ────────────────────────────────────────────────────
+ibench   ibias  0  5n
+xbias    vdd 0 ibias pbias vcas bias
 
 * ─── Photodiode and test pin ───────────────────────────────────────────────
 iphoto   pd     0  {iph}

@@ -19,7 +19,7 @@ hsense   sense   0       vhold 1
 * point while the core comparator is held idle.
 ibench2  ibias2  0       5n
 cbench2  ibias2  0       1p
-xbias2   vdd ibias2 pbias2 bias
+xbias2   vdd 0 ibias2 pbias2 vcas2 bias
 vsweep   sweep   0       dc 0.5 ac 1
 xstatic  vdd 0 sweep vref pbias2 static comparator
 cw_pb2   pbias2  0       40f

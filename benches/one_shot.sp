@@ -17,7 +17,7 @@ vtrig    trigsrc 0       pwl(0 0 2u 0 2.05u {vdd} 30u {vdd} 30.05u 0
 rtrig    trigsrc trig    10k
 
 * ─── One-shot with its real neighbours ─────────────────────────────────────
-xbias    vdd ibias pbias bias
+xbias    vdd 0 ibias pbias vcas bias
 xpulse   vdd 0 trig pbias rst pulse one_shot
 xreset   vdd 0 ramp rst reset_switch
 xcap     ramp 0 ramp_cap

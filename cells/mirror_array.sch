@@ -16,10 +16,14 @@ C {devices/iopin.sym} -400 -380 0 0 {name=p4 lab=seli[4:0]}
 C {devices/iopin.sym} -400 -350 0 0 {name=p5 lab=seli_n[4:0]}
 C {devices/iopin.sym} -400 -320 0 0 {name=p6 lab=selo[6:0]}
 C {devices/iopin.sym} -400 -290 0 0 {name=p7 lab=selo_n[6:0]}
+C {devices/iopin.sym} -400 -260 0 0 {name=p8 lab=vcas}
+C {devices/iopin.sym} -400 -230 0 0 {name=p9 lab=casi[4:0]}
+C {devices/iopin.sym} -400 -200 0 0 {name=p10 lab=caso[6:0]}
 T {Unit: two stacked 8/20 pfets, 320 um2 of gate
 for 1.5% ratio sigma at k = 7} -400 -200 0 0 0.25 0.25 {}
-T {Unit switch 1/1 pfet, its gate at 0 V
-cascodes the output units} -400 -140 0 0 0.25 0.25 {}
+T {Unit switch 1/1 pfet, gate at vcas when selected, so that
+it cascodes input and output units alike: both drains sit
+at vcas plus one switch drop, which tracks vdd} -400 -140 0 0 0.25 0.25 {}
 T {Group gates are 4 long with 0.42 n gates. The input p gates are
 0.52 wide, so that at ff and 70 C their p+ junction feeds in as much
 as the n+ junction draws. Equal widths left 6 fA a gate} -400 -80 0 0 0.25 0.25 {}
@@ -45,7 +49,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MIDS L=1 W=1 nf=1 mult=1
 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'"
 nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l9 sig_type=std_logic lab=igd}
-C {devices/lab_pin.sym} -20 300 0 0 {name=l10 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -20 300 0 0 {name=l10 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l11 sig_type=std_logic lab=idd}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l12 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 0 450 0 0 {name=MIDP L=4 W=0.52 nf=1 mult=1
@@ -81,7 +85,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 400 300 0 0 {name=MI0S L=1 W=1 nf=1 mult=1
 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'"
 nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 270 0 0 {name=l29 sig_type=std_logic lab=ig0}
-C {devices/lab_pin.sym} 380 300 0 0 {name=l30 sig_type=std_logic lab=seli_n[0]}
+C {devices/lab_pin.sym} 380 300 0 0 {name=l30 sig_type=std_logic lab=casi[0]}
 C {devices/lab_pin.sym} 420 330 0 0 {name=l31 sig_type=std_logic lab=id0}
 C {devices/lab_pin.sym} 420 300 0 0 {name=l32 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 400 450 0 0 {name=MI0P L=4 W=0.52 nf=1 mult=1
@@ -117,7 +121,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=MI1S[1:0] L=1 W=1 nf=1 mult=1
 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'"
 nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 270 0 0 {name=l49 sig_type=std_logic lab=ig1}
-C {devices/lab_pin.sym} 780 300 0 0 {name=l50 sig_type=std_logic lab=seli_n[1]}
+C {devices/lab_pin.sym} 780 300 0 0 {name=l50 sig_type=std_logic lab=casi[1]}
 C {devices/lab_pin.sym} 820 330 0 0 {name=l51 sig_type=std_logic lab=id1[1:0]}
 C {devices/lab_pin.sym} 820 300 0 0 {name=l52 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 800 450 0 0 {name=MI1P L=4 W=0.52 nf=1 mult=1
@@ -153,7 +157,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=MI2S[3:0] L=1 W=1 nf=1 mult=1
 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'"
 nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 270 0 0 {name=l69 sig_type=std_logic lab=ig2}
-C {devices/lab_pin.sym} 1180 300 0 0 {name=l70 sig_type=std_logic lab=seli_n[2]}
+C {devices/lab_pin.sym} 1180 300 0 0 {name=l70 sig_type=std_logic lab=casi[2]}
 C {devices/lab_pin.sym} 1220 330 0 0 {name=l71 sig_type=std_logic lab=id2[3:0]}
 C {devices/lab_pin.sym} 1220 300 0 0 {name=l72 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 450 0 0 {name=MI2P L=4 W=0.52 nf=1 mult=1
@@ -189,7 +193,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1600 300 0 0 {name=MI3S[7:0] L=1 W=1 nf=1 mult=1
 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'"
 nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 270 0 0 {name=l89 sig_type=std_logic lab=ig3}
-C {devices/lab_pin.sym} 1580 300 0 0 {name=l90 sig_type=std_logic lab=seli_n[3]}
+C {devices/lab_pin.sym} 1580 300 0 0 {name=l90 sig_type=std_logic lab=casi[3]}
 C {devices/lab_pin.sym} 1620 330 0 0 {name=l91 sig_type=std_logic lab=id3[7:0]}
 C {devices/lab_pin.sym} 1620 300 0 0 {name=l92 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 450 0 0 {name=MI3P L=4 W=0.52 nf=1 mult=1
@@ -225,7 +229,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 2000 300 0 0 {name=MI4S[15:0] L=1 W=1 nf=1 mult=1
 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'"
 nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 270 0 0 {name=l109 sig_type=std_logic lab=ig4}
-C {devices/lab_pin.sym} 1980 300 0 0 {name=l110 sig_type=std_logic lab=seli_n[4]}
+C {devices/lab_pin.sym} 1980 300 0 0 {name=l110 sig_type=std_logic lab=casi[4]}
 C {devices/lab_pin.sym} 2020 330 0 0 {name=l111 sig_type=std_logic lab=id4[15:0]}
 C {devices/lab_pin.sym} 2020 300 0 0 {name=l112 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 450 0 0 {name=MI4P L=4 W=0.52 nf=1 mult=1
@@ -262,7 +266,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MODS L=1 W=1 nf=1 mult=1
 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'"
 nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1170 0 0 {name=l129 sig_type=std_logic lab=ogd}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l130 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l130 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 20 1230 0 0 {name=l131 sig_type=std_logic lab=odd}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l132 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1350 0 0 {name=MODP L=4 W=0.42 nf=1 mult=1
@@ -298,7 +302,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=MO0S L=1 W=1 nf=1 mult=1
 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'"
 nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1170 0 0 {name=l149 sig_type=std_logic lab=og0}
-C {devices/lab_pin.sym} 380 1200 0 0 {name=l150 sig_type=std_logic lab=selo_n[0]}
+C {devices/lab_pin.sym} 380 1200 0 0 {name=l150 sig_type=std_logic lab=caso[0]}
 C {devices/lab_pin.sym} 420 1230 0 0 {name=l151 sig_type=std_logic lab=od0}
 C {devices/lab_pin.sym} 420 1200 0 0 {name=l152 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1350 0 0 {name=MO0P L=4 W=0.6 nf=1 mult=1
@@ -334,7 +338,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=MO1S[1:0] L=1 W=1 nf=1 mult=1
 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'"
 nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 1170 0 0 {name=l169 sig_type=std_logic lab=og1}
-C {devices/lab_pin.sym} 780 1200 0 0 {name=l170 sig_type=std_logic lab=selo_n[1]}
+C {devices/lab_pin.sym} 780 1200 0 0 {name=l170 sig_type=std_logic lab=caso[1]}
 C {devices/lab_pin.sym} 820 1230 0 0 {name=l171 sig_type=std_logic lab=od1[1:0]}
 C {devices/lab_pin.sym} 820 1200 0 0 {name=l172 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 800 1350 0 0 {name=MO1P L=4 W=0.6 nf=1 mult=1
@@ -370,7 +374,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=MO2S[3:0] L=1 W=1 nf=1 mult=1
 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'"
 nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1170 0 0 {name=l189 sig_type=std_logic lab=og2}
-C {devices/lab_pin.sym} 1180 1200 0 0 {name=l190 sig_type=std_logic lab=selo_n[2]}
+C {devices/lab_pin.sym} 1180 1200 0 0 {name=l190 sig_type=std_logic lab=caso[2]}
 C {devices/lab_pin.sym} 1220 1230 0 0 {name=l191 sig_type=std_logic lab=od2[3:0]}
 C {devices/lab_pin.sym} 1220 1200 0 0 {name=l192 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1350 0 0 {name=MO2P L=4 W=0.6 nf=1 mult=1
@@ -406,7 +410,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1600 1200 0 0 {name=MO3S[7:0] L=1 W=1 nf=1 mult=1
 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'"
 nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1170 0 0 {name=l209 sig_type=std_logic lab=og3}
-C {devices/lab_pin.sym} 1580 1200 0 0 {name=l210 sig_type=std_logic lab=selo_n[3]}
+C {devices/lab_pin.sym} 1580 1200 0 0 {name=l210 sig_type=std_logic lab=caso[3]}
 C {devices/lab_pin.sym} 1620 1230 0 0 {name=l211 sig_type=std_logic lab=od3[7:0]}
 C {devices/lab_pin.sym} 1620 1200 0 0 {name=l212 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 1350 0 0 {name=MO3P L=4 W=0.6 nf=1 mult=1
@@ -442,7 +446,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 2000 1200 0 0 {name=MO4S[15:0] L=1 W=1 nf=1 mult=
 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'"
 nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1170 0 0 {name=l229 sig_type=std_logic lab=og4}
-C {devices/lab_pin.sym} 1980 1200 0 0 {name=l230 sig_type=std_logic lab=selo_n[4]}
+C {devices/lab_pin.sym} 1980 1200 0 0 {name=l230 sig_type=std_logic lab=caso[4]}
 C {devices/lab_pin.sym} 2020 1230 0 0 {name=l231 sig_type=std_logic lab=od4[15:0]}
 C {devices/lab_pin.sym} 2020 1200 0 0 {name=l232 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 1350 0 0 {name=MO4P L=4 W=0.6 nf=1 mult=1
@@ -478,7 +482,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 2400 1200 0 0 {name=MO5S[31:0] L=1 W=1 nf=1 mult=
 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'"
 nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 1170 0 0 {name=l249 sig_type=std_logic lab=og5}
-C {devices/lab_pin.sym} 2380 1200 0 0 {name=l250 sig_type=std_logic lab=selo_n[5]}
+C {devices/lab_pin.sym} 2380 1200 0 0 {name=l250 sig_type=std_logic lab=caso[5]}
 C {devices/lab_pin.sym} 2420 1230 0 0 {name=l251 sig_type=std_logic lab=od5[31:0]}
 C {devices/lab_pin.sym} 2420 1200 0 0 {name=l252 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 1350 0 0 {name=MO5P L=4 W=0.6 nf=1 mult=1
@@ -514,7 +518,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 2800 1200 0 0 {name=MO6S[63:0] L=1 W=1 nf=1 mult=
 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'"
 nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 1170 0 0 {name=l269 sig_type=std_logic lab=og6}
-C {devices/lab_pin.sym} 2780 1200 0 0 {name=l270 sig_type=std_logic lab=selo_n[6]}
+C {devices/lab_pin.sym} 2780 1200 0 0 {name=l270 sig_type=std_logic lab=caso[6]}
 C {devices/lab_pin.sym} 2820 1230 0 0 {name=l271 sig_type=std_logic lab=od6[63:0]}
 C {devices/lab_pin.sym} 2820 1200 0 0 {name=l272 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 1350 0 0 {name=MO6P L=4 W=0.6 nf=1 mult=1

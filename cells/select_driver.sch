@@ -19,6 +19,9 @@ C {devices/iopin.sym} -400 -290 0 0 {name=p7 lab=selo_out[6:0]}
 C {devices/iopin.sym} -400 -260 0 0 {name=p8 lab=selo_out_n[6:0]}
 C {devices/iopin.sym} -400 -230 0 0 {name=p9 lab=tm_out}
 C {devices/iopin.sym} -400 -200 0 0 {name=p10 lab=tm_out_n}
+C {devices/iopin.sym} -400 -170 0 0 {name=p11 lab=vcas}
+C {devices/iopin.sym} -400 -140 0 0 {name=p12 lab=casi_out[4:0]}
+C {devices/iopin.sym} -400 -110 0 0 {name=p13 lab=caso_out[6:0]}
 T {two inverters a signal, long L for low leakage} 0 -250 0 0 0.25 0.25 {}
 T {seli} 0 -200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MSELI1P[4:0] L=2 W=0.42 nf=1 mult=1
@@ -107,3 +110,34 @@ C {devices/lab_pin.sym} 1220 20 0 0 {name=l45 sig_type=std_logic lab=tm_out}
 C {devices/lab_pin.sym} 1180 50 0 0 {name=l46 sig_type=std_logic lab=tm_out_n}
 C {devices/lab_pin.sym} 1220 80 0 0 {name=l47 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 50 0 0 {name=l48 sig_type=std_logic lab=vss}
+T {cascode gate lines: vcas when selected, vdd when not} 0 250 0 0 0.25 0.25 {}
+T {The n device works with its source at vcas, about 0.9 V,
+so it is 1 um wide to settle a 64-unit line within 2 us} 0 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 450 0 0 {name=MCASIP[4:0] L=2 W=0.42 nf=1 mult=1
+ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'"
+nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 420 0 0 {name=l201 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 450 0 0 {name=l202 sig_type=std_logic lab=seli_out[4:0]}
+C {devices/lab_pin.sym} 20 480 0 0 {name=l203 sig_type=std_logic lab=casi_out[4:0]}
+C {devices/lab_pin.sym} 20 450 0 0 {name=l204 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MCASIN[4:0] L=1 W=1 nf=1 mult=1
+ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'"
+nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 570 0 0 {name=l205 sig_type=std_logic lab=casi_out[4:0]}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l206 sig_type=std_logic lab=seli_out[4:0]}
+C {devices/lab_pin.sym} 20 630 0 0 {name=l207 sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} 20 600 0 0 {name=l208 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 500 450 0 0 {name=MCASOP[6:0] L=2 W=0.42 nf=1 mult=1
+ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'"
+nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 420 0 0 {name=l209 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 480 450 0 0 {name=l210 sig_type=std_logic lab=selo_out[6:0]}
+C {devices/lab_pin.sym} 520 480 0 0 {name=l211 sig_type=std_logic lab=caso_out[6:0]}
+C {devices/lab_pin.sym} 520 450 0 0 {name=l212 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 500 600 0 0 {name=MCASON[6:0] L=1 W=1 nf=1 mult=1
+ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'"
+nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 570 0 0 {name=l213 sig_type=std_logic lab=caso_out[6:0]}
+C {devices/lab_pin.sym} 480 600 0 0 {name=l214 sig_type=std_logic lab=selo_out[6:0]}
+C {devices/lab_pin.sym} 520 630 0 0 {name=l215 sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} 520 600 0 0 {name=l216 sig_type=std_logic lab=vss}
