@@ -57,6 +57,39 @@ def crossings(time, value, level, edge="rise"):
     return found
 
 
+def pulses(time, value, level, spread=0.05):
+    """Rise and fall times of each whole pulse, refusing one-shot glitches.
+
+    A pulse that ends more than spread short of the longest in the record is
+    an early end, and a rise within one pulse width of the last fall is a
+    second firing. Either fails the record rather than give a period. Only a
+    pulse that rose within two widths of the record's end may be open.
+    """
+    rises = crossings(time, value, level, "rise")
+    falls = crossings(time, value, level, "fall")
+    whole = []
+    for rise in rises:
+        after = [fall for fall in falls if fall > rise]
+        if after:
+            whole.append((rise, after[0]))
+    if not whole:
+        raise MeasureError("no whole pulse")
+    widths = [fall - rise for rise, fall in whole]
+    longest = max(widths)
+    open_rises = rises[len(whole):]
+    if len(rises) - len(whole) > 1 or any(time[-1] - rise > 2 * longest for rise in open_rises):
+        raise MeasureError(f"a pulse at {open_rises[0]:.6g} s never ends")
+    for (rise, fall), width in zip(whole, widths):
+        if width < (1.0 - spread) * longest:
+            raise MeasureError(f"pulse at {rise:.6g} s ends early: {width:.4g} s "
+                               f"against {longest:.4g} s")
+    for (_, fall), (rise, _) in zip(whole, whole[1:]):
+        if rise - fall < longest:
+            raise MeasureError(f"one-shot fired twice at {rise:.6g} s, "
+                               f"{rise - fall:.4g} s after the last pulse")
+    return whole
+
+
 def mean_period(edges, ramps):
     """Mean spacing of the last ramps + 1 edges."""
     if len(edges) < ramps + 1:

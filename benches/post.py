@@ -17,7 +17,7 @@ LOGIC_LEVEL = 0.9
 def record(path):
     """Period of the last ramp and the forced currents of one transient."""
     time, (pulse, photo, tester) = measure.read_wrdata(path, 3)
-    edges = measure.crossings(time, pulse, LOGIC_LEVEL, "rise")
+    edges = [rise for rise, _ in measure.pulses(time, pulse, LOGIC_LEVEL)]
     period = measure.mean_period(edges, 1)
     return period, abs(photo[-1]), abs(tester[-1])
 
@@ -75,7 +75,7 @@ def testmode(folder):
 def power(folder):
     time, (pulse, supply_current, supply_voltage) = measure.read_wrdata(
         os.path.join(folder, "supply.txt"), 3)
-    edges = measure.crossings(time, pulse, LOGIC_LEVEL, "rise")
+    edges = [rise for rise, _ in measure.pulses(time, pulse, LOGIC_LEVEL)]
     if len(edges) < 3:
         raise measure.MeasureError(f"{len(edges)} pulses, 3 needed for two whole periods")
     start, stop = edges[0], edges[-1]

@@ -53,6 +53,54 @@ def test_too_few_edges_fail():
         measure.mean_period(edges, 4)
 
 
+# ─── One-shot glitches ─────────────────────────────────────────────────────
+def glitched(period, width, ramps, early=None, again=None, step=0.05e-6):
+    """Sawtooth pulses, with pulse number early cut to 80% and a second
+    firing 0.5 widths after pulse number again."""
+    time, _, pulse = sawtooth(period, width, ramps, step)
+    for index, t in enumerate(time):
+        phase, number = t % period, int(t // period)
+        start = period - width
+        if number == early and start + 0.8 * width <= phase:
+            pulse[index] = 0.0
+        if number == again and start - 1.5 * width <= phase < start - 0.5 * width:
+            pulse[index] = 1.8
+    return time, pulse
+
+
+def test_clean_pulses_pass():
+    time, pulse = glitched(200e-6, 2e-6, 4)
+    whole = measure.pulses(time, pulse, 0.9)
+    assert len(whole) == 3
+    assert whole[1][0] == pytest.approx(398e-6, abs=0.1e-6)
+    assert whole[1][1] - whole[1][0] == pytest.approx(2e-6, abs=0.1e-6)
+
+
+def test_early_end_fails():
+    time, pulse = glitched(200e-6, 2e-6, 4, early=2)
+    with pytest.raises(measure.MeasureError, match="ends early"):
+        measure.pulses(time, pulse, 0.9)
+
+
+def test_early_end_of_the_first_pulse_fails():
+    time, pulse = glitched(200e-6, 2e-6, 4, early=0)
+    with pytest.raises(measure.MeasureError, match="ends early"):
+        measure.pulses(time, pulse, 0.9)
+
+
+def test_second_firing_fails():
+    time, pulse = glitched(200e-6, 2e-6, 4, again=2)
+    with pytest.raises(measure.MeasureError, match="fired twice"):
+        measure.pulses(time, pulse, 0.9)
+
+
+def test_pulse_that_never_ends_fails():
+    time, pulse = glitched(200e-6, 2e-6, 4)
+    cut = [1.8 if t > 500e-6 else p for t, p in zip(time, pulse)]
+    with pytest.raises(measure.MeasureError):
+        measure.pulses(time, cut, 0.9)
+
+
 def test_unknown_edge_fails():
     with pytest.raises(measure.MeasureError):
         measure.crossings([0, 1], [0, 1], 0.5, "both")
