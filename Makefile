@@ -3,14 +3,15 @@
 # Build rules for the ALC
 # ══════════════════════════════════════════════════════════════════════════
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
 RTL      := $(wildcard rtl/*.sv)
 
-.PHONY: all cells logic test convert clean
+.PHONY: all cells logic layout test convert clean
 
-all: cells logic
+all: cells logic layout
 
 cells: $(NETLISTS)
 
@@ -21,6 +22,19 @@ build/cells/%.spice: cells/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o build/cells -N $*.spice $< > build/cells/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || (echo "netlist of $* has no .subckt line"; exit 1)
+
+# the mirror array, drawn in a second. Magic exits 0 after a script error,
+# so the GDS is removed first and a missing one fails the target
+layout: build/layout/mirror_array.gds
+
+build/layout/mirror_array.gds: layout/mirror_array.tcl layout/placement.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mirror_array.tcl \
+	  < /dev/null > build/layout/mirror_array.log 2>&1 \
+	  || (cat build/layout/mirror_array.log; exit 1)
+	@grep -E '^(centroid|array)' build/layout/mirror_array.log
+	@test -s $@ || (grep -A3 Error build/layout/mirror_array.log; exit 1)
 
 # the chip bench runs the control in ngspice's d_cosim through Icarus
 logic: build/rtl/chip_logic.vvp
