@@ -38,7 +38,7 @@ xstatic  vdd 0 sweep vref pbias static comparator
 cw_stat  static  0       10f
 
 .nodeset v(xpulse.fire) = 0
-.ic v(ramp) = 0.49 v(xpulse.fire) = 0
+.ic v(ramp) = 0.49
 .save v(ramp) v(sweep) v(vref) v(vdd) v(trip) v(static) v(xcompare.first) v(xstatic.first)
 
 .control

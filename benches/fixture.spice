@@ -63,5 +63,6 @@ xcore vdd 0 pd itest vref ibias seli4 seli3 seli2 seli1 seli0
 cpulse pulse 0 5f
 
 * The one-shot's latch and delays also balance at mid-rail, and the solver
-* can settle there at ff_hot, so the operating point holds it idle.
-.ic v(xcore.xpulse.fire) = 0
+* can settle there at ff_hot. A nodeset steers the operating point to the
+* idle latch and then lets go, so the point found is a true DC solution.
+.nodeset v(xcore.xpulse.fire) = 0

@@ -25,8 +25,7 @@ xstatic  vdd 0 sweep vref pbias2 static comparator
 cw_pb2   pbias2  0       40f
 cw_stat  static  0       10f
 
-.nodeset v(xcore.xpulse.fire) = 0
-.ic v(ramp) = 0.25 v(xcore.xpulse.fire) = 0
+.ic v(ramp) = 0.25
 
 .control
 set num_threads=1

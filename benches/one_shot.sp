@@ -26,7 +26,7 @@ cw_trig  trig    0       10f
 cw_rst   rst     0       10f
 cw_pulse pulse   0       25f
 
-.ic v(xpulse.fire) = 0
+.nodeset v(xpulse.fire) = 0
 .save v(trig) v(rst) v(pulse) v(vdd)
 
 .control

@@ -85,7 +85,58 @@ def power(folder):
     show("analog_nw", measure.average_between(time, watts, start, stop) * 1e9)
 
 
-BENCHES = {"reading": reading, "linearity": linearity, "testmode": testmode, "power": power}
+def powerup(folder):
+    times = {}
+    try:
+        with open(os.path.join(folder, "times.txt")) as handle:
+            lines = handle.readlines()
+    except OSError as error:
+        raise measure.MeasureError(f"times.txt: {error.strerror}")
+    for line in lines:
+        found = re.match(r"\s*(\w+)\s*=\s*(\S+)", line)
+        if found:
+            times[found.group(1)] = float(found.group(2))
+    for name in ("t_bias", "t_settle", "vdd_end"):
+        if name not in times:
+            raise measure.MeasureError(f"times.txt has no {name}")
+    time, (pulse, reset) = measure.read_wrdata(os.path.join(folder, "record.txt"), 2)
+
+    # every high interval of rst that ends after pbias has settled, whole
+    half = times["vdd_end"] / 2
+    rises = measure.crossings(time, reset, half, "rise")
+    falls = measure.crossings(time, reset, half, "fall")
+    if reset[0] > half:
+        rises.insert(0, time[0])
+    highs = []
+    for rise in rises:
+        after = [fall for fall in falls if fall > rise]
+        end = after[0] if after else time[-1]
+        if end > times["t_bias"]:
+            highs.append(end - rise)
+    if not highs:
+        raise measure.MeasureError("no reset pulse after pbias settled")
+
+    # whole pulses after the settling time, refused on a double or early one
+    start = next((index for index, moment in enumerate(time) if moment >= times["t_settle"]), None)
+    if start is None:
+        raise measure.MeasureError("the record ends before the settling time")
+    whole = measure.pulses(time[start:], pulse[start:], LOGIC_LEVEL)
+    edges = [rise for rise, _ in whole]
+    if len(edges) < 4:
+        raise measure.MeasureError(f"{len(edges)} pulses after the settling time, 4 needed")
+    periods = [later - earlier for earlier, later in zip(edges, edges[1:])]
+    settled = periods[-1]
+
+    show("rst_high_us", max(highs) * 1e6)
+    show("settled_period_us", settled * 1e6)
+    show("first_period_us", periods[0] * 1e6)
+    show("periods_after_settling", len(periods))
+    show("period_error_pct", measure.worst_abs(
+        measure.relative_pct(period, settled) for period in periods[:-1]))
+
+
+BENCHES = {"reading": reading, "linearity": linearity, "testmode": testmode, "power": power,
+           "powerup": powerup}
 
 
 def main(arguments):

@@ -21,10 +21,12 @@ set wr_singlescale
 set wr_vecnames
 option numdgt = 9
 
-* row conditions, kept as variables because destroy takes the vectors
-op
-let row_vdd  = v(supply)
-let row_temp = v(tprobe)
+* Row conditions, kept as variables because destroy takes the vectors. A
+* short transient reads them, because a bare op ignores the ramp's preset
+* and the loop has no idle DC point with the mirror charging a free ramp.
+tran 0.1u 1u
+let row_vdd  = v(supply)[0]
+let row_temp = v(tprobe)[0]
 set row_vdd  = "$&row_vdd"
 set row_temp = "$&row_temp"
 destroy all

@@ -59,6 +59,7 @@ cpulse pulse 0 5f
 * The operating point alone can leave the one-shot firing with the ramp
 * held at ground, so the ramp starts part-way up.
 .ic v(ramp) = 0.45
+.nodeset v(xcore.xpulse.fire) = 0
 
 * Tight truncation error on slow ramps. At the default trtol of 7 the 1 nA
 * ramps of k = 1 fell from 0.5 V to -20 mV in one step without a reset pulse

@@ -357,3 +357,122 @@ bench has been run whole with it. The linearity, period16, power,
 testmode, noise and chip benches also run the loop with 1 us steps and
 were not checked for the same jumps. A reading bench that saved ``done``
 could also fail any pulse that ends without it.
+
+9. Power-up
+-----------
+
+The power-up bench runs the whole core with no initial condition and no
+nodeset on any node. The supply rises from 0 V to the corner's vdd in
+100 us through the fixture's 2 ohm and 100 pF, and the reference, the bias
+current and the select pins rise with it. The range code is 7 and the
+photodiode (2 pF) draws 1.6 nA from the start, in normal mode. The
+transient starts from the operating point with every source at 0 V, which
+has no latch state to choose and finds ``pd`` and ``in`` pulled to about
+-0.34 V onto the junctions of the core. ``pbias`` counts as settled from
+its last exit from a band of 1% of its final value. The bench then judges
+every high interval of ``rst`` that ends after that instant, and the pulse
+periods after the settling time ``C_in dV / I + 5 tau`` from the end of
+the supply ramp, against the last period of the run. ``dV`` is the swing
+of ``in`` from the end of the supply ramp to its mean over the last
+millisecond, and ``tau = C_in n UT / I``. The pulse record goes through
+``pulses()`` of the bench's measurement script, so a double or early pulse
+after the settling time fails the run.
+
+``C_in`` and ``n`` were measured once by an .ac of the core at k = 7 and
+1.6 nA at tt, outside the repository. From 1 to 100 Hz ``in`` showed
+164 pF and 20.8 nS, which gives ``tau = 7.9 ms`` and ``n = 3.0`` at 27 C.
+The gate capacitance of the kit's pfet_01v8 model is 0.38 to 0.49 pF for
+each 8 um by 20 um device, so the 320 devices hold 2.3 times the 70 pF of
+the ALC architecture plan, section 4. The input unit carried 1.2 nA of the
+1.6 nA in this operating point, which was found through the transient
+fallback, and that share was not traced further.
+
+The table below gives the figures of ``signoff sim signoff/alc.toml powerup
+--corner CORNER``, run once at each corner on the schematic netlists of
+``make cells``, before the array's extraction entered the configuration.
+The rows hold ``rst_high_us`` to at most 3 us, the top of the 1.5 to 3 us
+pulse window of the ALC architecture plan, section 4, and
+``period_error_pct`` to at most 1%.
+
+========  ==========  ========  ======  ========  ========  =========  ========  =========
+Corner    pbias       in swing  tau ms  settling  rst high  settled    period    wall time
+          settled us  mV                time ms   us        period us  error %   min:s
+========  ==========  ========  ======  ========  ========  =========  ========  =========
+tt        137.4       508.7     7.95    92.0      2.209     3247.1     0.0035    12:18
+ss_cold   138.7       536.5     7.24    91.3      2.193     3637.2     0.0032    11:50
+ff_hot    136.9       494.1     9.09    96.2      2.245     2879.5     0.0015    12:33
+========  ==========  ========  ======  ========  ========  =========  ========  =========
+
+At every corner ``in`` came up high, at 1.43 V (tt), 1.20 V (ss_cold) and
+1.69 V (ff_hot), because the gate capacitance of the array couples it to
+the rising supply. The mirror then carries almost nothing until the
+photocurrent has discharged the common gate, so the first pulse came at
+34.8, 36.7 and 33.8 ms and no fast first ramps occurred. The first periods
+were 50 to 69% long and fell by a factor of about 0.56 a period, so the
+period was within 1% from about 61 ms on at every corner, 30 to 35 ms
+before the settling time that the bench computes. Every pulse was single,
+2.18 to 2.25 us wide, and ``rst`` was never high longer than one pulse.
+The 120 ms run gives 6 to 8 periods after the settling time. At 16 pA the
+same slew of about 0.5 V across 164 pF would take about 5 s.
+
+A scratch run of the first 3 ms at tt, outside the repository, showed
+``in`` still 0.46 V above its final value and no pulse, so with the
+measured 164 pF the settling time would have passed the first stop time
+of 90 ms. The stop time was raised to 120 ms before the corner runs, and
+the run fails if it ends before the settling time or gives fewer than four
+pulses after it. The operating point at 0 V needed dynamic gmin stepping
+at tt and ff_hot and converged directly at ss_cold.
+
+10. Operating points without a held latch
+-----------------------------------------
+
+The bench fixture held the one-shot's latch idle with an ``.ic`` on
+``fire``, which also pins the node through the operating point of each
+transient. It now carries a ``.nodeset`` on ``fire``, which steers the
+solver to the idle latch and then lets go, so the point found is a true
+DC solution. The reset and noise benches drop their own ``fire`` preset
+for the fixture's, and the chip netlist and the settling bench carry the
+same nodeset. The ramp presets stay ``.ic``, because the ramp has no DC
+point of its own while the mirror charges it.
+
+The table below gives the figures of ``signoff sim signoff/alc.toml BENCH
+--corner CORNER`` before and after the change. Both runs of each bench
+took mirror_array from its Magic extraction, through the layout key of the
+configuration, and every other cell from the schematic netlists, so these
+figures differ from those of the sections above.
+
+============================  ===========  ============
+Figure                        ``.ic``      ``.nodeset``
+============================  ===========  ============
+power, analog nW (tt)         72.9219      72.9218
+power, period us (tt)         1658.4       1658.4
+testmode, error % (tt)        2.80e-5      3.10e-5
+testmode, period us (tt)      1658.4       1658.4
+reset, time us (ss_cold)      7.5999       7.5999
+reset, residue mV (ss_cold)   -0.74703     -0.74700
+reset, comparator delay us    5.4135       5.4134
+reset, pulse us               2.1834       2.1835
+============================  ===========  ============
+
+The figures agree to the last printed digit or within numerical noise.
+After the change no log of these benches, nor that of the noise bench at
+tt (``rms_error_pct`` 0.0236), shows the transient fallback. The power and
+reset benches converged directly or by dynamic gmin stepping and the
+testmode bench by true gmin stepping, as before the change. The noise
+bench, not run before the change, converged by true gmin stepping at every
+point.
+Scratch copies of the settling bench and of the chip netlist's core at
+k = 7 with the ramp at 0 V, run at tt outside the repository, also found
+the idle latch by true gmin stepping. The reading and chip benches were
+not run.
+
+The reading bench opens with a bare ``op`` that reads the row's supply and
+temperature. An ``.ic`` does not act in a bare ``op``, so the ramp is free
+there, and with the mirror charging it the loop has no DC point with the
+latch idle. Its only DC solutions hold the comparator and the one-shot
+near mid-rail. A scratch copy of that ``op`` at tt, 0 C and 1.62 V still
+fell back to a transient operating point with the nodeset, and so did an
+.ac of the core at k = 7, whose point left the ramp at 0.19 V with the
+latch idle, which is not a DC solution. That ``op`` solves nothing that
+the bench uses, and it can be replaced by a short transient, whose
+operating point holds the ramp by its ``.ic``.
