@@ -29,9 +29,8 @@ xpulse   vdd vss trip pbias rst pulse one_shot
 xreset   vdd vss ramp rst reset_switch
 
 * ─── Estimated wire loads ──────────────────────────────────────────────────
-* Routing estimates for a 0.07 mm2 array with the MIM above it, taken as
-* 0.1 fF/um of metal. Drawn blocks drop them.
-cw_in     in     vss  150f
+* Routing estimates at 0.1 fF/um of metal, for the wires between blocks.
+* The drawn mirror array brings its own wiring on in from its extraction.
 cw_pd     pd     vss   50f
 cw_itest  itest  vss   50f
 cw_ramp   ramp   vss  200f
