@@ -52,3 +52,9 @@ clean:
 # one conversion of the whole circuit from reset at tt, both chip inputs
 convert: cells logic
 	signoff sim signoff/alc.toml chip --corner tt
+
+# range-change settling transient of the core, too long for CI
+SETTLING_CORNERS := tt,ss_cold,ff_hot
+
+settling: cells
+	signoff sim benches/settling.toml settling --corner $(SETTLING_CORNERS)

@@ -8,8 +8,9 @@ Mirror array runs
 
 The mirror array holds 160 units on the common gate ``in``, 32 on the input
 side and 128 on the output side. A unit is two stacked 8/20 pfet_01v8
-devices and a 1/1 pfet unit switch whose gate sits at 0 V when the unit is
-selected. Each group of units reaches ``in`` or ``out`` through its own
+devices and a 1/1 pfet unit switch. In sections 1 to 9 the switch gate of a
+selected unit sat at 0 V. Section 10 gives the present unit, whose switch
+gate sits at the cascode level ``vcas``. Each group of units reaches ``in`` or ``out`` through its own
 transmission gate (4 um long), off whenever the group is unused. The input
 switch joins ``pd`` to ``in`` in normal mode and blocks the test pin with two
 gates in series. Every figure below comes from the schematic netlists of
@@ -447,3 +448,169 @@ Row point  k = 0            k = 7            k = 12           Worst
 With the pin open every point meets the 2% row, and the 1% stretch row is
 missed at three points. The k = 0 errors then follow the supply by about
 0.7 to 0.9% each way, which is the dependence of section 8.
+
+10. Matched cascodes from ``vcas``
+----------------------------------
+
+The unit switch of every selected unit, on both sides, now has its gate at
+``vcas`` rather than at 0 V. The bias cell makes ``vcas`` from a copy of its
+diode (1/20 pfet_01v8 carrying about 2 nA) in a branch of its own, so that
+``vcas`` sits at the level of ``pbias``, about one diode drop below vdd.
+select_driver drives each group's switch-gate line between vdd and
+``vcas`` through an inverter whose n device has its source on ``vcas``.
+Both the input and the output unit drains then sit one switch drop above
+``vcas``, and the input switch works as the cascode of a low-voltage
+cascoded diode. The drains match by construction and follow vdd, so the
+unit's drain-source voltage no longer depends on the supply.
+
+Before the change a sweep of ``vcas`` was run by hand on copies of the
+ratio deck, with ``vcas`` from an ideal source at vdd less 0.6 to 1.2 V,
+at tt, ss and ff and at 0, 27 and 70 C. The ratio at k = 0 held its value
+within 0.015% over 1.62 to 1.98 V wherever the input cascode and the unit
+kept at least 0.1 V across them, and that window lay between 0.9 and
+1.0 V below vdd at every corner. A copy of the bias diode gives 0.80 V at
+ff, 70 C and 0.97 V at ss, 0 C, inside the window, and was kept. A 2 um
+switch in place of the 1 um one failed to converge at three points and was
+not kept. The first copy branch, 1/8 devices, drew 5 nA rather than the
+2.5 nA expected from the 2/8 diode, and raised the analog power from 64 nW
+to 84 nW at tt. The 1/20 devices draw about 2 nA, and
+``signoff sim signoff/alc.toml power --corner tt`` gives 72.9 nW.
+
+The table below is from ``signoff sim signoff/alc.toml ratio --corner
+tt,ss_cold,ff_hot --samples 0 --at code=0,6,7,8,12``. Headroom is given
+for the unit (vdd less the drain) and for the input cascode (the input
+drain less ``v(in)``).
+
+=======  ====  ========  ==========  ============  ===============  =======
+Corner   k     v(in) V   vcas V      Unit V        Input cascode V  Error %
+=======  ====  ========  ==========  ============  ===============  =======
+tt       0     1.117     0.895       0.301         0.382            +0.023
+tt       7     0.880     0.895       0.139         0.781            +0.013
+ss_cold  0     0.867     0.650       0.290         0.463            +0.010
+ss_cold  7     0.633     0.650       0.130         0.857            +0.009
+ff_hot   0     1.401     1.170       0.317         0.262            +0.005
+ff_hot   7     1.157     1.170       0.148         0.675            +0.021
+=======  ====  ========  ==========  ============  ===============  =======
+
+The systematic error of section 2 (+2.0% at k = 0, tt) is gone at every
+code. The new own row ``supply_gain`` holds the change of the ratio
+between 1.8 V and either end of the supply range to 0.2%, the line of the
+accuracy budget (ALC architecture plan, section 4). Its bench sets the
+supply by ``alterparam`` within one run, so each corner is judged over the
+whole range. ``signoff sim signoff/alc.toml supply --corner
+tt,ss_cold,ff_hot --at code=0,12 --at temp=0,70`` gives 0.0071% at most,
+at ff_hot, k = 0 and 0 C, against 0.82% before the change (section 2).
+
+The mismatch run ``signoff sim signoff/alc.toml ratio --corner tt``
+(30 samples a code) gives a sigma of 0.55% to 0.98% over the 13 codes,
+largest at k = 0, against 0.53% to 0.77% before. The switch now sets the
+drain of a unit that has only 0.13 to 0.32 V across it, so the switch's
+own threshold mismatch adds a little to the unit's. The ratio_sigma row
+allows 2%.
+
+11. Leakage into the ramp over a whole ramp
+-------------------------------------------
+
+The leakage bench now sweeps the held output from 0 V to 0.5 V in steps of
+10 mV, in normal mode at the run's code, with ``in`` held at the diode
+voltage as in section 3. At each step it subtracts the channel currents of
+the selected output groups. It prints the trapezoid mean over the sweep
+(``out_mean_fa``), which is the mean over one ramp because the ramp rises
+linearly in time, and the largest magnitude (``out_peak_fa``). The figures
+at 0 V, 0.25 V and 0.5 V keep their names and are read from the same
+sweep. ``in_fa`` and ``in_test_fa`` keep their meaning. All figures of this
+section come from the schematic netlists of ``make cells`` with the
+cascoded unit switches of section 10, from runs made before the drawn
+array entered the configuration (``--schematic`` repeats them now).
+
+The table below is from ``signoff sim signoff/alc.toml leakage --corner
+ff_hot --at code=0,1,2,3,4,5,6,7,8,9,10,11,12``, in fA, positive into the
+node.
+
+====  =======  ========  =========  ========  ========  ========
+k     in       out 0 V   out 0.25   out 0.5   mean      peak
+====  =======  ========  =========  ========  ========  ========
+0     +3.0     +624      +52        +47       +95       624
+1     +3.1     +1426     +64        +48       +162      1426
+2     +4.2     +2228     +76        +50       +229      2228
+3     +4.6     +3028     +88        +51       +296      3028
+4     +4.7     +3822     +100       +52       +363      3822
+5     +6.4     +4452     +112       +53       +426      4452
+6     +7.3     +5054     +124       +54       +484      5054
+7     +7.6     +5594     +136       +55       +540      5594
+8     +7.7     +5594     +136       +55       +540      5594
+9     +7.6     +5594     +136       +55       +540      5594
+10    +7.8     +5593     +136       +55       +540      5593
+11    +8.1     +5593     +136       +55       +540      5593
+12    +11.2    +5593     +136       +55       +540      5593
+====  =======  ========  =========  ========  ========  ========
+
+The mean over a ramp is at most 0.54 pA, at k = 7 to 12, which is 27% of
+the 2 pA that the accuracy budget allows for net leakage into ``ramp``
+(ALC architecture plan, section 4). The own row ``ramp_leakage`` now holds
+it between -2 pA and +2 pA at ff_hot and every code, beside ``in_leakage``.
+The peak of 5.6 pA just after a reset stays above 2 pA, but it lasts only
+for the first tens of millivolts of each ramp, and the model takes the mean
+(ALC architecture plan, section 7). The ``in`` figures lie within 11.2 fA
+of zero, against 40 fA.
+
+The same bench at the other corners (``signoff sim signoff/alc.toml
+leakage --corner tt,ss_cold --at code=0,7,12``) gives the figures below, in
+fA. Codes 7 and 12 agree within 0.01 fA on the output.
+
+=======  ====  ========  ========  ========
+Corner   k     out 0 V   mean      peak
+=======  ====  ========  ========  ========
+tt       0     +20       +11       20
+tt       7     +325      +45       325
+ss_cold  0     +13       +9        13
+ss_cold  7     +43       +12       43
+=======  ====  ========  ========  ========
+
+Before the switches were cascoded, section 3 gave 3.9 pA at tt and 5.7 pA
+at ss_cold with the ramp at 0 V. The cause of that drop was not traced.
+
+The peak comes from the seven unused output groups. Their group nodes float
+at 1.90 to 1.98 V, held up by the p+ diffusions of their off unit switches.
+With the ramp at 0 V each off n gate has 0 V on its gate and on its ramp
+side and about 1.9 V across it, and carries 0.47 to 0.73 pA of subthreshold
+current into the ramp, 4.5 pA in all. The eight p+ diffusions on the ramp
+add 0.64 pA and the gate-induced leakage of the seven off p gates adds
+0.49 pA. The n gate current falls by a factor of about 4.7 for each 50 mV
+that the ramp rises, because its gate then lies below its source. At 0.5 V
+the p+ diffusions (0.63 pA in) and the n+ diffusions (0.57 pA out) nearly
+cancel. These device currents come from a hand run of a copy of the
+leakage deck at ff_hot and k = 7, with operating points at 0, 0.05, 0.1,
+0.25 and 0.5 V. No circuit change was tried, because the mean meets the
+budget.
+
+The sweep makes the leakage bench slower. One run takes about 40 s on one
+core, against about 2 s before, because every step of the DC sweep ends in
+a gmin stepping. The 13 codes at ff_hot took 3 min 12 s of wall time on
+three cores, 8 min 47 s of CPU time. Three failures were met on the way.
+
+11.1 Steps of 5 mV took 70 s a run
+  The first version of the sweep used steps of 5 mV and took 5 min 54 s of
+  wall time for the 13 codes on three cores. An iteration limit of 200 for
+  the DC sweep (``itl2``) did not remove the gmin stepping at each step. A
+  hand run of the deck at ff_hot and k = 7 gave a mean of 538.1 fA with
+  5 mV steps, 539.9 fA with 10 mV steps (34 s) and 552.1 fA with 25 mV
+  steps (17 s). The bench uses 10 mV.
+
+11.2 Hand runs without the compatibility mode of signoff disagree
+  signoff runs ngspice with the compatibility mode ``hsa``. A hand run of
+  the same deck at ff_hot and k = 7 without it gave 7.80 fA into ``in``
+  and 185.7 fA and 140.8 fA into the output at 0.25 V and 0.5 V, against
+  7.62, 135.6 and 55.4 fA with it. Hand runs of the decks therefore use a
+  ``.spiceinit`` holding ``set ngbehavior=hsa``, as did those above.
+
+11.3 The bench cannot read the extracted array (open)
+  Once the drawn array entered the configuration, ``signoff sim
+  signoff/alc.toml leakage --corner ff_hot --at
+  code=0,1,2,3,4,5,6,7,8,9,10,11,12`` simulated its extraction and every
+  run failed with ``no such device or model name
+  m.xmirror.xmidp.msky130_fd_pr__pfet_01v8``. The extraction renumbers
+  its devices, so the channel currents of the selected group gates, which
+  the bench subtracts from the holding sources, cannot be read by name.
+  Both ``in_leakage`` and ``ramp_leakage`` therefore fail on the extracted
+  array until the bench separates the mirror current in another way.

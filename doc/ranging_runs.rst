@@ -243,3 +243,128 @@ ff_hot   50.0 ms, k = 6, 331   16.0 ms, k = 9, 159   120.6 ms, 2644        49.9 
 - The chip bench reaches its first result at 0.9 nA 50 to 64 ms after
   reset with N = 4 in the model, beyond the 30 ms of the plan. A reading
   at 16 pA after darkness takes about 3.7 s, set by the gate itself.
+
+7. Time constant from a small-signal run
+----------------------------------------
+
+The tau bench takes the time constant of the common gate from an ``.ac``
+analysis, because a k = 0 step transient of the core runs for minutes and
+cannot serve every corner and sample (ALC architecture plan, section 7). It
+holds mirror_array with select_driver, input_switch and the bias cell,
+wired as in the leakage bench, in normal mode, with the output held at
+0.25 V, 2 pF on ``pd`` and the test pin tied to vss through 100 ohm. A
+small AC photocurrent is drawn from ``pd`` between 1 mHz and 10 kHz. The
+admittance into ``in`` is that current over ``v(in)``. At 1 mHz its real
+part is the diode conductance gm = dI/dV(in) and its imaginary part over
+2 pi f is C_in, which includes the photodiode's 2 pF. The bench fails if
+C_in moves by more than 1% between 1 mHz and 10 mHz. The time constant is
+tau = C_in / gm, that is C_in n U_T / I with n taken from gm, and the
+-3 dB frequency of ``v(in)`` gives a second figure. The bench runs at the
+bottom of the range (16 pA at the run's code, k = 0 unless ``--at`` sets
+it), then again after ``alterparam`` and ``reset`` at the 1.6 nA and k = 7
+of the power-up case. A run takes about 4 s.
+
+The table below is from ``signoff sim signoff/alc.toml tau --corner
+tt,ss_cold,ff_hot``, run on the schematic netlists of ``make cells`` with
+the unit switches cascoded from ``vcas``, before the drawn array entered
+the configuration (``--schematic`` repeats it now). So did every run of
+this section up to the table of the extracted array. The table gives the
+point at 16 pA and k = 0 (``gm_ns``, ``c_in_pf``, ``tau_ms_16pa`` and
+``tau_pole_ms_16pa``).
+
+=======  ========  =======  =======  =======  ========
+Corner   v(in) V   gm nS    C_in pF  tau ms   pole ms
+=======  ========  =======  =======  =======  ========
+tt       1.131     0.434    97.0     223.3    223.3
+ss_cold  0.881     0.443    95.1     214.6    214.4
+ff_hot   1.417     0.382    99.8     261.3    261.2
+=======  ========  =======  =======  =======  ========
+
+The table below gives the point at 1.6 nA and k = 7 from the same runs
+(``vin_1600pa``, ``gm_ns_1600pa``, ``c_in_pf_1600pa``, ``tau_ms_1600pa``
+and ``tau_pole_ms_1600pa``).
+
+=======  ========  =======  =======  =======  ========
+Corner   v(in) V   gm nS    C_in pF  tau ms   pole ms
+=======  ========  =======  =======  =======  ========
+tt       0.916     27.8     167.9    6.05     6.04
+ss_cold  0.667     29.3     175.2    5.98     5.98
+ff_hot   1.196     26.8     161.2    6.02     6.02
+=======  ========  =======  =======  =======  ========
+
+The figure from the pole and C_in / gm agree within 0.1% at every point, so
+the gate behaves as one pole. At 16 pA and tt, I / gm is 36.8 mV, that is
+n = 1.43. The gate holds about 95 pF besides the photodiode, against the
+70 pF estimated in the ALC architecture plan, section 4.
+
+The time constant does not scale as 1 / I between the two currents. At tt,
+16 pA scaled to 1.6 nA would give 2.23 ms, but the run at 1.6 nA gives
+6.05 ms at k = 7. The same bench with ``--at code=0 --at iph=1.6e-9``
+(``signoff sim signoff/alc.toml tau --corner tt,ss_cold,ff_hot --at code=0
+--at iph=1.6e-9``, whose first point then runs at 1.6 nA and k = 0 under
+the names of the 16 pA point) gives 5.37, 5.31 and 5.35 ms at k = 0, with
+C_in of 149, 156 and 143 pF. Between 16 pA and 1.6 nA, C_in rises from 97
+to 149 pF at k = 0 and tt, and I / gm from 36.8 to 57.6 mV, as the units
+move out of deep weak inversion. At 1.6 nA, C_in is 19 pF higher at
+k = 7, where 127 output units are deselected, than at k = 0. The bench
+therefore measures ``tau_ms_1600pa`` at 1.6 nA, and the model cannot take
+tau at high input currents from the k = 0 figure by 1 / I scaling alone.
+
+On the extracted array (capacitance only), ``signoff sim
+signoff/alc.toml tau --corner tt,ss_cold,ff_hot`` gives the figures below.
+The drawn array adds about 7 pF to ``in``.
+
+=======  =======  =======  ==========  ==========
+Corner   16 pA    16 pA    1.6 nA      1.6 nA
+         C_in pF  tau ms   C_in pF     tau ms
+=======  =======  =======  ==========  ==========
+tt       104.2    239.8    175.1       6.30
+ss_cold  102.3    230.8    182.4       6.23
+ff_hot   107.2    277.2    168.4       6.29
+=======  =======  =======  ==========  ==========
+
+7.1 Against the settling transient
+  The settling bench is no longer part of the sign-off configuration. It
+  runs outside CI through its own configuration, which includes the
+  sign-off configuration and adds only this bench, by ``make settling``
+  (``signoff sim benches/settling.toml settling --corner tt,ss_cold,ff_hot``,
+  or one corner with ``SETTLING_CORNERS=tt``). The runs ``signoff sim
+  benches/settling.toml settling --corner tt`` and the same with
+  ``--corner ss_cold,ff_hot`` ran on the schematic netlists. The tt run took
+  9 min 36 s of wall time on one core, and the other two 10 min 57 s
+  side by side on two cores. No run left out a ramp or split a pulse. The
+  ``.ac`` figures at k = 1 are from ``signoff sim signoff/alc.toml tau
+  --schematic --corner tt,ss_cold,ff_hot --at code=1``, and those at k = 0
+  from the first table of this section. The table below gives tau in ms.
+
+  =======  ======  ======  ======  ======  ======  ======
+  Corner   1 to 0  1 to 0  .ac at  0 to 1  0 to 1  .ac at
+           step %  tau     k = 0   step %  tau     k = 1
+  =======  ======  ======  ======  ======  ======  ======
+  tt       +10.73  226.1   223.3   -6.41   324.8   229.4
+  ss_cold  +9.83   217.2   214.6   -4.25   220.1   220.5
+  ff_hot   +10.93  262.5   261.3   -2.83   216.0   268.7
+  =======  ======  ======  ======  ======  ======  ======
+
+  Stepping from 1 to 0, the transient and the ``.ac`` figure agree within
+  1.2% at every corner. Stepping back, they agree at ss_cold, but the
+  transient gives 42% more at tt and 20% less at ff_hot. A hand run of a
+  copy of the tau deck at tt, with ``selo[6]`` stepped as in the settling
+  bench and the output held at 0.25 V (301 ms in 12 s), recovers with
+  216 ms after the step to k = 0 and 233 ms after the step back, measured
+  from ``v(in)`` against its settled value between 40 and 120 ms and
+  between 170 and 300 ms after each step. The held mirror therefore follows
+  the ``.ac`` figure in both directions. In that run the group node of the
+  deselected 64-unit group was still rising (0.20 V to 1.05 V) 150 ms after
+  the step back. Whether the scatter of the 0-to-1 transient figures comes
+  from that drift, from the ramp or from the fit of the settling bench,
+  whose second interval starts only 150 ms, 0.6 to 0.7 time constants,
+  after the first change, was not traced.
+
+7.2 Hold-off table
+  Section 2 sets the hold-off table from 119.8 ramps at k = 0. On the
+  schematic the ``.ac`` time constant at ff_hot, 261.3 ms, is 114.0 ramps
+  of the settled period of the ff_hot transient (75.13 clocks). On the
+  extracted array it is 277.2 ms, that is 120.9 ramps, which would raise
+  H(0) from 828 to 836. The tt transient's 0-to-1 figure, counted double
+  as section 2 does, gives 129.0 ramps. The table has not been changed.
