@@ -9,7 +9,7 @@ NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
 RTL      := $(wildcard rtl/*.sv)
 
-.PHONY: all cells logic layout test convert clean
+.PHONY: all cells logic layout test convert clean settling crossings
 
 all: cells logic layout
 
@@ -58,3 +58,17 @@ SETTLING_CORNERS := tt,ss_cold,ff_hot
 
 settling: cells
 	signoff sim benches/settling.toml settling --corner $(SETTLING_CORNERS)
+
+# each block's shortest bench once at the corner crossings, outside CI
+CROSSINGS := ss_cold,ff_lowv,ss_lowrc,ff_highrc
+
+crossings: cells layout
+	signoff sim benches/crossings.toml ratio --corner $(CROSSINGS) --samples 0 --at code=0,7,12
+	signoff sim benches/crossings.toml supply --corner $(CROSSINGS)
+	signoff sim benches/crossings.toml tau --corner $(CROSSINGS)
+	signoff sim benches/crossings.toml leakage --corner $(CROSSINGS) --at code=0,12
+	signoff sim benches/crossings.toml testmode --corner $(CROSSINGS)
+	signoff sim benches/crossings.toml comparator --corner $(CROSSINGS)
+	signoff sim benches/crossings.toml one_shot --corner $(CROSSINGS)
+	signoff sim benches/crossings.toml reset --corner $(CROSSINGS)
+
