@@ -1,10 +1,14 @@
 * leakage: net current into the mirror input and output at zero photocurrent
 * ══════════════════════════════════════════════════════════════════════════
 * leakage.sp
-* Leakage into the mirror input and output
+* Leakage bench circuit and steps, filled by leakage.py
 * ══════════════════════════════════════════════════════════════════════════
 .param code   = 0
 .param rdrive = 2k
+
+* Lines that begin with *@ are filled by leakage.py with the series gates of
+* the mirror's groups, which it finds by their nets in the mirror netlist: the
+* extraction renumbers its devices, so no device name is written here.
 
 * Photocurrent at the bottom of the range, 16 pA at k = 0. At k = 12 a flat
 * 16 pA falls below the junction leakage of the 32 input units at ff, 70 C.
@@ -94,14 +98,7 @@ end
 
 * The mirror current leaves through the gates of the selected groups, weighted
 * by their select level. What reaches the node by any other path is leakage.
-let through = abs(@m.xmirror.xmidp.msky130_fd_pr__pfet_01v8[id])
-let through = through + abs(@m.xmirror.xmidn.msky130_fd_pr__nfet_01v8[id])
-foreach group 0 1 2 3 4
-  let select = v(si{$group}) / v(vdd)
-  let gate_p = abs(@m.xmirror.xmi{$group}p.msky130_fd_pr__pfet_01v8[id])
-  let gate_n = abs(@m.xmirror.xmi{$group}n.msky130_fd_pr__nfet_01v8[id])
-  let through = through + select * (gate_p + gate_n)
-end
+*@ input_through
 if through <= 0
   echo "leakage bench: no current through the input gates"
   quit 1
@@ -109,29 +106,8 @@ end
 let in_fa = 1e15 * (i(vhold) - through)
 set in_fa = "$&in_fa"
 
-* output just after a reset, at 0.25 V and at the threshold
-foreach level 0 0.25 0.5
-  alter vout dc = $level
-  op
-  let through = abs(@m.xmirror.xmodp.msky130_fd_pr__pfet_01v8[id])
-  let through = through + abs(@m.xmirror.xmodn.msky130_fd_pr__nfet_01v8[id])
-  foreach group 0 1 2 3 4 5 6
-    let select = v(so{$group}) / v(vdd)
-    let gate_p = abs(@m.xmirror.xmo{$group}p.msky130_fd_pr__pfet_01v8[id])
-    let gate_n = abs(@m.xmirror.xmo{$group}n.msky130_fd_pr__nfet_01v8[id])
-    let through = through + select * (gate_p + gate_n)
-  end
-  if through <= 0
-    echo "leakage bench: no current through the output gates"
-    quit 1
-  end
-  let out_fa = 1e15 * (i(vout) - through)
-  set out_fa_$level = "$&out_fa"
-end
-
 * Test mode joins mid and the test pin to in. The tester is taken as an
 * ideal current source at zero current, so the pin is left open.
-alter vout dc = 0.25
 let vdd_level = v(vdd)
 alter vtm dc = $&vdd_level
 alter rtie resistance = 1e21
@@ -144,14 +120,7 @@ if abs(v(in) - $vin) > 1e-6
   echo "leakage bench: input not held in test mode"
   quit 1
 end
-let through = abs(@m.xmirror.xmidp.msky130_fd_pr__pfet_01v8[id])
-let through = through + abs(@m.xmirror.xmidn.msky130_fd_pr__nfet_01v8[id])
-foreach group 0 1 2 3 4
-  let select = v(si{$group}) / v(vdd)
-  let gate_p = abs(@m.xmirror.xmi{$group}p.msky130_fd_pr__pfet_01v8[id])
-  let gate_n = abs(@m.xmirror.xmi{$group}n.msky130_fd_pr__nfet_01v8[id])
-  let through = through + select * (gate_p + gate_n)
-end
+*@ input_through
 if through <= 0
   echo "leakage bench: no current through the input gates in test mode"
   quit 1
@@ -159,11 +128,51 @@ end
 let in_test_fa = 1e15 * (i(vhold) - through)
 set in_test_fa = "$&in_test_fa"
 
+* ─── Output over one ramp ──────────────────────────────────────────────────
+* Back to normal mode, with the output swept from a reset to the threshold.
+* The unused groups leak most near 0 V and several-fold less by 0.1 V, so the
+* mean is a trapezoid over 10 mV steps. Each step costs a gmin stepping, and
+* 5 mV steps moved the mean by 0.3% at twice the run time.
+alter vtm dc = 0
+alter rtie resistance = 100
+save vout#branch v(vdd) v(tm_on) v(in)
++ v(so0) v(so1) v(so2) v(so3) v(so4) v(so5) v(so6)
+*@ output_save
+dc vout 0 0.5 10m
+let steps = length(vout#branch)
+if steps <> 51
+  echo "leakage bench: output sweep stopped after $&steps points"
+  quit 1
+end
+if vecmax(v(tm_on)) > 0.1 * v(vdd)[0]
+  echo "leakage bench: test mode not cleared"
+  quit 1
+end
+if vecmax(abs(v(in) - $vin)) > 1e-6
+  echo "leakage bench: input not held over the output sweep"
+  quit 1
+end
+
+*@ output_through
+if vecmin(through) <= 0
+  echo "leakage bench: no current through the output gates"
+  quit 1
+end
+let out_fa      = 1e15 * (vout#branch - through)
+let last        = steps - 1
+let out_mean_fa = (mean(out_fa) * steps - (out_fa[0] + out_fa[last]) / 2) / last
+let out_peak_fa = vecmax(abs(out_fa))
+let out_fa_000  = out_fa[0]
+let out_fa_025  = out_fa[25]
+let out_fa_050  = out_fa[last]
+
 echo "vin = $vin"
 echo "in_fa = $in_fa"
 echo "in_test_fa = $in_test_fa"
-echo "out_fa_000 = $out_fa_0"
-echo "out_fa_025 = $out_fa_0.25"
-echo "out_fa_050 = $out_fa_0.5"
+echo "out_fa_000 = $&out_fa_000"
+echo "out_fa_025 = $&out_fa_025"
+echo "out_fa_050 = $&out_fa_050"
+echo "out_mean_fa = $&out_mean_fa"
+echo "out_peak_fa = $&out_peak_fa"
 .endc
 .end

@@ -604,13 +604,68 @@ three cores, 8 min 47 s of CPU time. Three failures were met on the way.
   7.62, 135.6 and 55.4 fA with it. Hand runs of the decks therefore use a
   ``.spiceinit`` holding ``set ngbehavior=hsa``, as did those above.
 
-11.3 The bench cannot read the extracted array (open)
-  Once the drawn array entered the configuration, ``signoff sim
-  signoff/alc.toml leakage --corner ff_hot --at
-  code=0,1,2,3,4,5,6,7,8,9,10,11,12`` simulated its extraction and every
-  run failed with ``no such device or model name
-  m.xmirror.xmidp.msky130_fd_pr__pfet_01v8``. The extraction renumbers
-  its devices, so the channel currents of the selected group gates, which
-  the bench subtracts from the holding sources, cannot be read by name.
-  Both ``in_leakage`` and ``ramp_leakage`` therefore fail on the extracted
-  array until the bench separates the mirror current in another way.
+11.3 The extracted array renumbers its devices
+  Once the drawn array entered the configuration, signoff simulated its
+  extraction and every run of the plain deck failed with ``no such device
+  or model name m.xmirror.xmidp.msky130_fd_pr__pfet_01v8``, because the
+  extraction renumbers its devices (X0, X1, ...) and keeps only the net
+  names. The leakage bench is now a command bench, ``python3
+  benches/leakage.py``, with the same name and rows. It reads the netlist
+  that signoff hands it, finds in ``mirror_array`` the p and n devices
+  whose drain and source join a group net (``igd``, ``ig0`` to ``ig4``,
+  ``ogd``, ``og0`` to ``og6``) to ``in`` or ``out``, and fails if any of
+  the 14 nets lacks either. It fills the marked lines of
+  ``benches/leakage.sp`` with the channel-current probes of those devices,
+  summed over fingers, runs ngspice and passes the figures on. Any ngspice
+  error in the log voids the run, since a failed ``let`` keeps its old
+  value. Both netlists give one p and one n device for each group net.
+
+  The table below is from ``signoff sim -j 3 signoff/alc.toml leakage
+  --corner ff_hot --at code=0,6,12`` on the extraction and the same command
+  with ``--schematic``, in fA.
+
+  ====  ==========  =======  =======  ========  =========  ========  ========
+  k     Netlist     in       in test  out 0 V   out 0.25   out 0.5   mean
+  ====  ==========  =======  =======  ========  =========  ========  ========
+  0     extracted   +1.2     +2.3     +635      +48        +43       +92
+  0     schematic   +3.0     +3.0     +624      +52        +47       +95
+  6     extracted   +5.0     +7.0     +5066     +120       +51       +482
+  6     schematic   +7.3     +8.6     +5054     +124       +54       +484
+  12    extracted   +8.6     +10.6    +5606     +132       +52       +537
+  12    schematic   +11.2    +13.2    +5593     +136       +55       +540
+  ====  ==========  =======  =======  ========  =========  ========  ========
+
+  The schematic figures equal those of the first table of this section at
+  k = 0, 6 and 12, so the probes found by net read the same devices that
+  the deck named before. On the extraction ``in`` takes 1.8 to 2.6 fA
+  less, the ramp mean is 0.5% to 2.8% lower and ``v(in)`` agrees within
+  1 mV. The extraction carries the drawn junction areas and perimeters;
+  whether they explain the difference was not checked. The three codes
+  took 97 s of wall time on three cores with the extraction (206 s of CPU
+  time, Magic included) and 50 s on the schematic, so the 10 mV steps are
+  kept.
+
+  The full rows, ``signoff sim -j 4 signoff/alc.toml leakage --corner
+  ff_hot --at code=0,1,2,3,4,5,6,7,8,9,10,11,12`` on the extraction, took
+  3 min 41 s of wall time on four cores, 12 min 18 s of CPU time. Both rows
+  are met: ``in_leakage`` lies between +1.2 fA (k = 0) and +8.6 fA
+  (k = 12), and ``ramp_leakage`` between +92 fA (k = 0) and +537 fA
+  (k = 7 to 12). The figures, in fA:
+
+  ====  =======  =======  ========  =========  ========  ========
+  k     in       in test  out 0 V   out 0.25   out 0.5   mean
+  ====  =======  =======  ========  =========  ========  ========
+  0     +1.2     +2.3     +635      +48        +43       +92
+  1     +2.4     +3.1     +1437     +60        +45       +159
+  2     +2.6     +3.5     +2238     +72        +46       +226
+  3     +3.9     +4.8     +3038     +84        +47       +293
+  4     +3.9     +5.0     +3833     +96        +48       +360
+  5     +4.2     +5.5     +4463     +108       +49       +423
+  6     +5.0     +7.0     +5066     +120       +51       +482
+  7     +5.8     +7.4     +5606     +132       +52       +537
+  8     +5.6     +7.4     +5606     +132       +52       +537
+  9     +6.5     +7.6     +5606     +132       +52       +537
+  10    +5.9     +7.8     +5606     +132       +52       +537
+  11    +7.1     +8.6     +5606     +132       +52       +537
+  12    +8.6     +10.6    +5606     +132       +52       +537
+  ====  =======  =======  ========  =========  ========  ========
