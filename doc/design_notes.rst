@@ -102,3 +102,34 @@ good pulses ended by such a jump, 0.25 to 0.34 us early. ``chgtol=1e-16``
 removed all four glitches in scratch runs at 1.65 times the run time. It is
 not yet in the configuration, so the reading rows stay open on it. The
 diagnosis is in the reset run document.
+
+9. The first cascode bias branch drew twice its current
+-------------------------------------------------------
+
+The first ``vcas`` branch copied the 2/8 bias diode with 1/8 devices, for
+2.5 nA. ``signoff sim signoff/alc.toml power --corner tt`` gave 83.7 nW
+against 64.3 nW before, because the narrow 1/8 device carries about the
+same current as the 2/8 diode at the same gate voltage, 5 nA a branch. The
+copy and the ``vcas`` diode are now 1/20 devices of equal size, about 2 nA
+a branch, so ``vcas`` still sits at ``pbias``. The same run gives 72.9 nW.
+
+10. The leakage bench named schematic devices
+---------------------------------------------
+
+Once mirror_array was simulated from its extraction, the leakage bench
+failed, because it read the channel currents of the series gates by their
+schematic device names, and the extraction renumbers its devices. The bench
+is now a command bench that finds those gates by their nets in the netlist
+that it is given. The mirror run document, note 11.3, gives both netlists'
+figures.
+
+11. The reading bench's first operating point was not a DC solution
+-------------------------------------------------------------------
+
+The reading bench read the row's supply and temperature from a bare
+``op``. An ``.ic`` does not act in a bare ``op``, so the ramp was free,
+and with the mirror charging it the loop has no DC point with the latch
+idle. ngspice then fell back to a transient operating point with the ramp
+at 0.19 V. The bench now reads the two values from a 1 us transient,
+whose operating point holds the ramp at its preset, and that point
+converges by dynamic gmin stepping.

@@ -118,7 +118,7 @@ The second review worked three cases through the plan by reading alone.
      - Severity
      - Fix
      - Run and status
-   * - 11
+   * - C1
      - After power-up or darkness the common gate recovers slowly, and the
        first period inside the window comes at about 65% of the settled
        current, so the first valid result reads about 30% low at 16 pA.
@@ -130,7 +130,7 @@ The second review worked three cases through the plan by reading alone.
        settling period model in Icarus. Run: the first count lies within
        0.06% of the settled one. The table of the plan's estimate read 35%
        off. No transistor transient of power-up has been run.
-   * - 12
+   * - C2
      - A reading that is 4% low passes a row with max = 2 if the figure
        is the signed maximum or the worst value with its sign.
      - serious
@@ -138,7 +138,7 @@ The second review worked three cases through the plan by reading alone.
        points. The signed worst is printed apart.
      - Known-answer test with a dominant negative error in
        ``tests/test_measure.py``. Passes.
-   * - 13
+   * - C3
      - A test pin tied to ground puts about 1.5 V across the off switches
        at ff, 70 C, 1.98 V, which can leak 0.16 pA into ``in``.
      - serious
@@ -148,7 +148,131 @@ The second review worked three cases through the plan by reading alone.
        first cut lost 761 fA from ``in`` at ff_hot, and the fix holds it at
        +11 fA. The case is the own row ``in_leakage``.
 
-3. CPU time of CI
+3. Second round of the plan review
+----------------------------------
+
+A second round read the plan's sections on the drawn array, the model and
+power-up once the first cut had landed. The plan was fixed, and the table
+below gives each finding with the run that covers it. The model's parts
+wait for the model and stay on the open list under ``review_runs``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Run and status
+   * - 11
+     - A k = 0 step transient at 16 pA lasts 0.2 to 0.4 s of core time, too
+       long to give tau at every corner and sample.
+     - serious
+     - tau from an ``.ac`` of the common gate. The step transient stays a
+       make target outside CI (``make settling``).
+     - tau bench at three corners: 223 to 261 ms at 16 pA on the
+       schematic, 231 to 277 ms on the extraction. The 1-to-0 transient
+       agrees within 1.2% at every corner. Stepping back it agrees at
+       ss_cold and differs by +42% (tt) and -20% (ff_hot), not traced
+       (ranging run document, section 7).
+   * - 12
+     - With the charge tolerance the CPU table does not close.
+     - serious
+     - Codes stepped by ``alterparam`` in the model's deck, delay and reset
+       time without the array, table rebuilt from measured rates.
+     - Section 5 gives the rates of this delivery's CI run. The model's
+       decks wait for the model.
+   * - 13
+     - Depending on the photodiode capacitance, ``in`` comes up high or
+       low, so a fixed power-up criterion can fail a sound core.
+     - moderate
+     - Power-up at k = 7, 1.6 nA from 2 pF. ``rst`` never high past one
+       pulse width once ``pbias`` has settled, and the period within 1%
+       after ``C_in dV / I + 5 tau``, single pulses only.
+     - Power-up bench, own rows ``powerup_reset`` and ``powerup_period``
+       at three corners. Run: 2.19 to 2.25 us and 0.0015 to 0.0035% on the
+       schematic (reset run document, section 9).
+   * - 14
+     - Switching 64 drains puts 32 to 36 fC on ``in``, and select lines
+       that couple to ``in`` add to it.
+     - moderate
+     - The model settles as ``eps0 exp(-t / tau)``. Select lines and
+       straps cross ``in`` under a vdd plane.
+     - Extraction of the drawn array: 23.5 fF from ``in`` to every cascode
+       line, group node and select together, at most 2.2 fF to one net
+       (layout run document, section 2). The eps0 transient and the
+       model's logic case wait for the model.
+   * - 15
+     - Ramp leakage taken at one voltage misses a several-fold change
+       within a ramp.
+     - moderate
+     - A DC sweep of ``ramp`` from 0 to 0.5 V at every k at ff_hot. The
+       model uses the mean.
+     - Leakage bench, own row ``ramp_leakage`` (mean within 2 pA). Run:
+       mean 0.10 to 0.54 pA and peak 5.6 pA at 0 V, on the schematic
+       (mirror run document, section 11).
+
+4. Review of the first cut
+--------------------------
+
+The netlists of the first cut were read again and its CI run repeated. The
+table below gives each repair with the run or test that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Run and status
+   * - R1
+     - With steps of up to 1 us the one-shot latch jumped state within one
+       step, so 4 of 32 reading runs had a double or early pulse.
+     - serious
+     - ``chgtol=1e-16`` in the configuration's ``[spice]`` options. The
+       pulse finder of the bench arithmetic fails a record with a pulse
+       that ends early or a second firing within one pulse width.
+     - Tests ``test_early_end_fails``, ``test_second_firing_fails`` and
+       ``test_pulse_that_never_ends_fails``. Reading row at every corner:
+       0.27% at most on the schematic.
+   * - R2
+     - The fixture held the one-shot's latch with an ``.ic``, and the
+       reading bench's operating point came from the transient fallback.
+     - serious
+     - A nodeset in place of the ``.ic``. A power-up bench with no initial
+       condition. The reading bench reads its row conditions from a short
+       transient.
+     - Power-up rows met at three corners. Power, testmode and reset
+       figures unchanged to the printed digit (reset run document,
+       section 10). The reading bench converges by dynamic gmin stepping.
+   * - R3
+     - Only the output units were cascoded, so the k = 0 gain moved 0.8%
+       each way over the supply, four times the budget.
+     - serious
+     - The unit switches of both sides take their gate from ``vcas``, so
+       the unit drains match and follow the supply.
+     - Own row ``supply_gain``: 0.0071% at most over three corners and two
+       temperatures. Ratio sigma 0.55 to 0.98% over 30 samples
+       (mirror run document, section 10).
+   * - R4
+     - The unused output groups leaked 5.6 pA into the ramp at 0 V against
+       2 pA.
+     - moderate
+     - The leakage bench sweeps the ramp, and the row holds the mean,
+       which sets the reading error.
+     - Own row ``ramp_leakage``. The peak at 0 V is unchanged, because
+       the off n gates of the unused groups carry subthreshold current
+       from their group nodes near vdd.
+   * - R5
+     - The plan's second round (section 3) was not yet entered.
+     - moderate
+     - Section 3.
+     - As section 3 gives.
+
+5. CPU time of CI
 -----------------
 
 The table below rebuilds the plan's CPU budget from the CI run of commit

@@ -10,7 +10,10 @@ The photocurrent enters a reconfigurable PMOS mirror built from 160 unit
 cells, 32 on the input side and 128 on the output side. Each unit has its own
 select switch, and each group of units reaches the input or output node
 through a series switch of its own, so the leakage of unused cells is blocked
-from both nodes. The copy ratio is 2^(7-k) for a range code k of 0 to 12,
+from both nodes. The select switch of a selected unit has its gate at the
+cascode level `vcas`, one diode drop below the supply, so the unit drains
+on both sides match and follow the supply. The array is drawn common-centroid
+by a Magic Tcl script, and every bench simulates its extraction. The copy ratio is 2^(7-k) for a range code k of 0 to 12,
 which keeps the output between 2 and 4 nA. The output charges a 10 pF MIM
 capacitor to the 0.5 V reference. A two-stage PMOS-input comparator then
 trips, a current-starved one-shot fires a reset pulse of fixed width, and an
@@ -70,6 +73,11 @@ chip input.
     bash .ci/run
     make convert
 
+Three longer runs stay outside CI and are recorded in `doc/`. `make layout`
+draws the mirror array and prints each group's centroid, `make crossings`
+runs each block's shortest bench at the corner crossings, and `make
+settling` runs the range-change settling transient of the core.
+
 The project needs `signoff`, the sign-off command of this machine. `.ci/run`
 runs the tests (`make test`) and `signoff run` on each configuration in
 `signoff/`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
@@ -80,6 +88,7 @@ means that every failed item is on the open list in `signoff/pending`.
 | Folder | Contents |
 |---|---|
 | `cells/` | xschem leaf cells |
+| `layout/` | the Magic Tcl script and placement table of the mirror array, and its plot script |
 | `alc_core.spice` | the level above the leaves, with estimated wire loads |
 | `benches/` | ngspice decks, their bench sources and the arithmetic behind their figures |
 | `rtl/` | conversion control in SystemVerilog |
