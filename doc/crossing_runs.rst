@@ -34,7 +34,8 @@ ff_highrc  ff       1.98 V  70 C   high         fast devices, high passives
 
 The runs were ``signoff sim benches/crossings.toml BENCH --corner
 ss_cold,ff_lowv,ss_lowrc,ff_highrc``, with ``--samples 0 --at
-code=0,7,12`` for the ratio bench. The supply bench takes its own supply
+code=0,7,12`` for the ratio bench and ``--at code=0,12`` for the leakage
+bench. The supply bench takes its own supply
 points (1.62, 1.8 and 1.98 V) and its row's temperatures (0 and 70 C) at
 each corner. The table below gives the block figures.
 
@@ -47,6 +48,10 @@ ratio error, k = 12, %         +0.009     +0.013     +0.009     +0.021
 supply gain, worst, %          0.0070     0.0071     0.0070     0.0070
 tau at 16 pA, k = 0, ms        230.8      277.3      230.8      277.2
 tau at 1.6 nA, k = 7, ms       6.23       6.29       6.23       6.29
+leakage into in, k = 0, fA     -0.4       +4.8       -0.2       +1.2
+leakage into in, k = 12, fA    +2.8       +14.1      +2.6       +8.6
+ramp leakage mean, k = 0, fA   +9         +89        +9         +92
+ramp leakage mean, k = 12, fA  -34        +377       -34        +537
 testmode error, %              +0.0001    +0.0002    +0.0080    +0.0001
 comparator offset, mV          0.225      0.165      0.225      0.155
 comparator delay, us           5.28       5.50       5.28       5.58
@@ -62,4 +67,6 @@ devices and high passives, inside the 1.5 to 3 us window of the dead-time
 budget (ALC architecture plan, section 4). The reset time is longest at
 ff_highrc (8.41 us against 10 us), where the widest pulse meets the
 comparator's longest delay. No block was mended and no case was added as a
-row.
+row. The leakage into ``in`` is largest at ff_lowv (14.1 fA at k = 12), above
+the 8.6 fA of ff_highrc at the same temperature, and stays within the 40 fA
+of the own row. The cause of the difference was not traced.
