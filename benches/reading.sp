@@ -17,6 +17,12 @@ rtemp tprobe 0 1meg
 
 .control
 set num_threads=1
+
+* On the extracted array the operating points at k = 7 and 12 failed at
+* 0 C and 1.98 V. A 1e15 ohm shunt on every node lets them solve, and takes
+* about 1 fA from in, under 0.01% of the 16 pA reading. Set once before the
+* first run it did not help, so it is set again after every reset.
+option rshunt = 1e15
 set wr_singlescale
 set wr_vecnames
 option numdgt = 9
@@ -40,6 +46,7 @@ foreach k 0 7 12
   let trim = 3e-9 / 2^(7 - $k)
   alterparam itst = $&trim
   reset
+  option rshunt = 1e15
   option temp = 27
   tran 1u 2.4m
   wrdata trim_{$k}.txt v(pulse) @iphoto[current] @itester[current]
@@ -56,8 +63,11 @@ foreach k 0 7 12
     let photo = $end * 1e-9 / 2^(7 - $k)
     alterparam iph = $&photo
     reset
+    option rshunt = 1e15
     option temp = $row_temp
-    let stop = 1.3 * 10e-12 * 0.55 / ($end * 1e-9)
+    * Room for two pulses with 12.6 pF on the ramp at ss_cold (MIM high and
+    * the drawn group straps at k = 0); 1.3 ramps of 10 pF cut the second.
+    let stop = 1.5 * 10e-12 * 0.55 / ($end * 1e-9)
     tran 1u $&stop
     wrdata normal_{$k}_{$end}.txt v(pulse) @iphoto[current] @itester[current]
     destroy all
