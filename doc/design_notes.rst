@@ -133,3 +133,18 @@ idle. ngspice then fell back to a transient operating point with the ramp
 at 0.19 V. The bench now reads the two values from a 1 us transient,
 whose operating point holds the ramp at its preset, and that point
 converges by dynamic gmin stepping.
+
+12. Operating points on the extracted array
+-------------------------------------------
+
+On the extracted array the reading bench's normal-mode points at k = 7 and
+12 found no operating point at 0 C and 1.98 V, and the
+transient fallback left the mirror nearly off, so those runs gave no
+reading. The schematic array solved the same point, and the cause inside
+the extraction was not found. A shunt of 1e15 ohm on every node, set after
+each reset, lets the points solve. A second failure hid behind the first:
+at ss_cold the records of 1.3 ramps of 10 pF ended before the second pulse
+at k = 0, where the ramp holds about 12.6 pF, so the records now last 1.5
+ramps. With both changes one point, ff_hot at 0 C and 1.98 V with k = 7,
+still found no operating point in CI, and the reading row stays open on
+it. The attempts are in the reading run document, section 7.

@@ -31,7 +31,9 @@ reset and ranging run documents and in the design notes.
      - serious
      - About 320 um2 of gate per unit, sized from a 30-sample run.
      - Ratio bench, 30 samples at every code, tt and ss_cold. Run: sigma
-       at most 0.77% (tt) and 0.82% (ss_cold), both at k = 7.
+       at most 0.77% (tt) and 0.82% (ss_cold), both at k = 7, in the first
+       cut. With the cascodes from ``vcas`` and the extracted array, 0.87%
+       at k = 0 in the CI run of fac5c7c.
    * - 2
      - Eight minimum p+ diffusions on ``in`` leak about 0.5 pA at ff, 70 C,
        so the 16 pA reading falls 3.3% after a 27 C trim.
@@ -49,14 +51,19 @@ reset and ranging run documents and in the design notes.
      - Leakage operating point at every k, output at 0, 0.25 and 0.5 V.
        Run: after the output group p gates were widened against GIDL,
        0.14 pA at 0.25 V and 0.06 pA at 0.5 V, but 5.6 pA with the ramp at
-       0 V, about 1 pA averaged over a ramp. Open.
+       0 V. The mean over a sweep of the ramp, held by the own row
+       ``ramp_leakage``, is 0.09 to 0.54 pA on the extraction in the CI
+       run of fac5c7c.
    * - 4
      - The accuracy budget summed to 1.6%, not 1.2%, giving 2.4% with
        quantisation.
      - moderate
      - The budget is a linear sum held to 1.2%.
-     - Reading rows at every corner. Run: 1.57% or better in 10 of 12
-       runs of the CI run, and a one-shot glitch in the other two. Open.
+     - Reading rows at every corner. Run: 0.27% at most at all 12 points
+       on the schematic array. On the extraction, in the CI run of
+       924f415, 0.32% at most at 11 of 12 points. At ff_hot, 0 C and
+       1.98 V the k = 7 points find no operating point (reading run
+       document, section 7). Open on that point.
    * - 5
      - A first stage with a gain of 200 to 350 clamps before the crossing
        and needs 8 to 14 us to slew back at ss_cold.
@@ -236,7 +243,8 @@ table below gives each repair with the run or test that shows it.
        pulse finder of the bench arithmetic fails a record with a pulse
        that ends early or a second firing within one pulse width.
      - Tests ``test_early_end_fails``, ``test_second_firing_fails`` and
-       ``test_pulse_that_never_ends_fails``. Reading row at every corner:
+       ``test_pulse_that_never_ends_fails``. No record of the CI run of
+       fac5c7c had an early or double pulse. Reading row at every corner:
        0.27% at most on the schematic.
    * - R2
      - The fixture held the one-shot's latch with an ``.ic``, and the
@@ -276,26 +284,32 @@ table below gives each repair with the run or test that shows it.
 -----------------
 
 The table below rebuilds the plan's CPU budget from the CI run of commit
-698c8c2 on 8 cores, as the bench time summary of ``.ci/run`` printed it.
+fac5c7c on 8 cores, as the bench time summary of ``.ci/run`` printed it.
 A run's time runs from the writing of its deck to the last write of its
 log, so queueing is left out. The chip bench's time is that of its two
-ngspice runs, which run side by side.
+ngspice runs, which run side by side. The summary leaves out the leakage
+bench, a command bench whose runs it does not time.
 
 =========  ====  ===========  ==================
 Bench      Runs  CPU minutes  Plan's CPU minutes
 =========  ====  ===========  ==================
-ratio      390   13.9         20
-reading    32    62.7         120
-chip       6     39.0         40
-noise      3     5.1
-reset      1     2.3
-testmode   3     2.1
-leakage    13    1.2
-linearity  1     0.7
-power      1     0.5
+reading    32    143.2        120
+chip       6     91.2         40
+powerup    3     49.2
+ratio      390   16.9         20
+noise      3     6.9
+testmode   3     4.8
+reset      1     3.9
+linearity  1     1.5
+supply     12    1.5
+power      1     1.3
 =========  ====  ===========  ==================
 
-The spec check took 1165 s of wall time, the planted fault 90 s, and the
-whole of ``.ci/run`` 21.5 minutes, against the aim of 30. The model_sweep,
-model, logic and flow benches are not built yet, and the plan gives them
-about 70 CPU minutes.
+The spec check of the ALC configuration took 2668 s of wall time, its
+planted fault 141 s, the array's own configuration 50 s, and the whole of
+``.ci/run`` 48.3 minutes against the aim of 30 and the limit of 120. The
+charge tolerance and the extraction raised the reading and chip benches
+by factors of 2.3 over the first cut's rates, and the power-up bench is
+new. The model_sweep, model, logic and flow benches are not built yet, and
+the plan gives them about 70 CPU minutes, which would bring the run to
+about 57 minutes on 8 cores.

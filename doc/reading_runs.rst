@@ -214,3 +214,85 @@ the output units' drain voltage, which tracks vdd while the input drain does
 not, and half from temperature. The output conductance part is over its
 0.2% budget and would need the output drains to follow the input drain.
 That was not attempted here.
+
+7. Readings with matched cascodes and the drawn array
+-----------------------------------------------------
+
+With the unit switches of both sides cascoded from ``vcas`` (mirror run
+document, section 10) and ``chgtol=1e-16`` in the configuration, the
+reading bench was run on the schematic array at every corner with
+``signoff sim signoff/alc.toml reading --corner tt --samples 0`` and the
+same with ``--corner ss_cold,ff_hot``. Every one of the 12 points met the
+row, with errors of 0.13 to 0.27% (largest at ff_hot, 70 C and 1.98 V), so
+the stretch row of 1% was met as well. No pulse was early or doubled.
+
+The CI run of commit fac5c7c simulated the array from its extraction. The
+table below gives the reading error of each run that gave a value, in %.
+
+=========  =========  =========  ==========  ==========
+Corner     0 C 1.62   0 C 1.98   70 C 1.62   70 C 1.98
+=========  =========  =========  ==========  ==========
+tt         0.21       none       0.16        0.25
+ss_cold    none       none       none        none
+ff_hot     0.22       none       0.17        0.29
+=========  =========  =========  ==========  ==========
+
+The five mismatch samples at tt gave 0.22 to 0.53% at 0 C and 1.62 V,
+0.31 to 0.81% at 70 C and 1.62 V, 0.28 to 0.91% at 70 C and 1.98 V, and
+no value at 0 C and 1.98 V.
+
+In the runs marked "none" at tt and ff_hot, and in the five samples at
+0 C and 1.98 V, the normal-mode points at k = 7 and 12 had no operating
+point. Dynamic gmin stepping, true gmin stepping and source
+stepping all failed, and ngspice fell back to a transient operating point.
+That point is not a DC solution: it left ``in`` at 1.73 V and ``vcas`` at
+1.54 V (against about 1.1 V and 1.0 V), so the unit drains sat within
+30 mV of the supply, the mirror gave almost no current, and the ramp gave
+one pulse or none. The trim points and the points at k = 0 solved. The
+four ss_cold runs failed in another way, which the fourth attempt below
+found. The same
+deck with the schematic array in place of the extraction, run by hand on a
+copy of the CI run's deck at tt, 0 C, 1.98 V and k = 7, solved by dynamic
+gmin stepping. No net of the extraction floats or reaches gates only.
+
+Three attempts were made on copies of that deck, run by hand with ngspice:
+
+1. The one-shot's latch preset idle by an ``.ic`` beside the ramp's, as the
+   fixture had it before. The operating point still failed, and a
+   ``signoff sim`` of the same change at 0 C and 1.98 V gave no value at
+   tt, ss_cold and ff_hot. Not kept.
+2. Nodesets on ``vcas``, ``pbias`` and ``in`` near their expected values,
+   and ``itl1=1000``, ``gminsteps=100`` and ``srcsteps=100``. Each failed
+   as before. Not kept.
+3. ``gmin=1e-14`` in place of 1e-15 solved the point by dynamic gmin
+   stepping. It was not kept, because gmin of that size across the
+   junctions on ``in`` is estimated at a few tenths of a picoampere, up to
+   about 2% of the 16 pA reading, which is what this bench is meant to
+   measure (design notes, note 1). The reading with it was not simulated.
+
+A fourth attempt kept gmin at 1e-15 and added a shunt of 1e15 ohm from
+every node to ground (``option rshunt``), which takes about 1 fA from
+``in`` at 1.1 V, under 0.01% of the 16 pA reading. Set once at the start
+of the deck, it did not help. Set again after every ``reset``, it solved
+the point at tt, 0 C and 1.98 V, which then read 0.26%
+(``signoff sim signoff/alc.toml reading --corner tt,ss_cold --samples 0
+--at vdd=1.98 --at temp=0 --out build/rs3``). At ss_cold the operating
+points now solved too, but the 4 nA point at k = 0 held one pulse only.
+The ramp there carries the MIM at its high corner and the drawn group
+straps, about 12.6 pF, and a record of 1.3 ramps of 10 pF ended just
+before the second pulse. The four ss_cold runs of the CI run of fac5c7c
+failed in the same way, each with one pulse in that record. Each record
+now lasts 1.5 ramps of 10 pF. Both changes are in the bench.
+
+In the CI run of commit 924f415, with both changes, 11 of the 12 corner
+points met the row at 0.32% at most, and every point at ss_cold solved.
+At ff_hot, 0 C and 1.98 V the points at k = 7 still found no operating
+point, and the run gave no value. A fifth attempt, a shunt of 1e14 ohm in
+place of 1e15, solved that point (``signoff sim signoff/alc.toml reading
+--corner ff_hot --samples 0 --at vdd=1.98 --at temp=0 --out build/rs5``,
+run on a scratch edit of the bench), but the reading at k = 0 then moved
+from 0.26% to 0.78%. The shunt alone takes about 11 fA from ``in``, 0.07%
+of the 16 pA reading, so most of that shift comes from the shunt on other
+nodes, which was not traced. It was not kept.
+The reading row stays open on that one point, with the best figure of
+0.32% at the other eleven.

@@ -33,35 +33,47 @@ itest ┘      ▲                  ▲  seli/selo          ├─ ramp_cap (10 
 
 ## 2 Results
 
-The table below gives each row of the specification with its figure on the
-schematic netlists of `make cells`. Every figure comes from the CI run of
-commit 698c8c2 (`.ci/run` on a fresh clone, which runs `signoff run
-signoff/alc.toml`), unless the row names another run. That run ended in
-`SIGNOFF OPEN`: 9 of 19 rows passed, and every failed row stands on the
-open list in `signoff/pending` with its best figure.
+The table below gives each row of the specification and the project's own
+rows with its figure. Every figure comes from the CI run of commit 924f415
+(`.ci/run` on a fresh clone with an empty HOME and the shared lock beside
+it, which runs `signoff run` on `signoff/alc.toml` and
+`signoff/mirror_array.toml`), in which mirror_array was simulated from its
+Magic extraction (capacitance only) and every other block from its
+schematic netlist. That run met every row that it measured except one
+point of the reading row, which gave no value, and so ended in `SIGNOFF
+FAIL`. The reading row now stands on the open list in `signoff/pending`
+with its best figure, and the commits after 924f415 change only that list
+and the documents. The array's own configuration ended in `SIGNOFF PASS`.
 
-| Row | Limit | Figure | Corners |
-|---|---|---|---|
-| Conversion from reset, tt | within 10% | +4.14% (15 nA ends at k = 9), +3.55% (0.9 nA ends at k = 6) | tt |
-| Conversion from reset | within 30% | +16.73% (ss_cold), -9.64% (ff_hot), right codes | all |
-| Linearity at ratio 128 | within 1% | +0.47% | ff_hot |
-| Reading error after trim | at most 2% | not met: 1.57% or better in 10 of 12 runs, but the one-shot fired twice or late in two runs at 0 C, 1.62 V, a step-size artefact | all, at 0 and 70 C, 1.62 and 1.98 V |
-| Reading error, mismatch | at most 2% | not met: 1.93% or better in 18 of 20 runs, one-shot glitches in two | tt, 5 samples |
-| Untrimmed ratio sigma | at most 2% | 0.77% (k = 7) | tt, 30 samples |
-| Reset time | at most 10 us | 7.40 us (comparator delay 5.24 us) | ss_cold |
-| Reset residue | within 2 mV | -0.76 mV | ss_cold |
-| Test mode against normal mode | within 0.2% | -0.002 to +0.042% | all |
-| Analog power at 1.6 nA | at most 100 nW | 64.3 nW | tt |
-| Noise over 32 ramps (stretch) | at most 0.2% | 0.025% (an estimate from .noise) | all |
-| Leakage into `in` (own row) | within 40 fA | +1.9 to +11.0 fA over the 13 codes | ff_hot |
-| Reading error, model, and model agreement | at most 2%, within 0.5% | the model is not built yet | none |
-| Logic benches and flow | no failure, no negative slack | not built as benches of the configuration yet | none |
+| Row | Limit | Figure | Netlist | Corners |
+|---|---|---|---|---|
+| Conversion from reset, tt | within 10% | +5.86% (15 nA ends at k = 9), +5.74% (0.9 nA ends at k = 6) | extracted array | tt |
+| Conversion from reset | within 30% | +18.38% (ss_cold), -6.16% (ff_hot), right codes | extracted array | all |
+| Linearity at ratio 128 | within 1% | +0.42% | extracted array | ff_hot |
+| Reading error after trim | at most 2% | not met: 0.32% at most at 11 of 12 points; at ff_hot, 0 C, 1.98 V the k = 7 points find no operating point (0.27% at most at all 12 points on the schematic, from the reading run document, section 7) | extracted array | all, at 0 and 70 C, 1.62 and 1.98 V |
+| Reading error, mismatch | at most 2% | 0.94% (sample 3, 70 C, 1.98 V) | extracted array | tt, 5 samples |
+| Untrimmed ratio sigma | at most 2% | 0.87% (k = 0) | extracted array | tt, 30 samples |
+| Reset time | at most 10 us | 7.60 us | extracted array | ss_cold |
+| Reset residue | within 2 mV | -0.75 mV | extracted array | ss_cold |
+| Test mode against normal mode | within 0.2% | +0.00003 to +0.00013% | extracted array | all |
+| Analog power at 1.6 nA | at most 100 nW | 72.9 nW | extracted array | tt |
+| Noise over 32 ramps (stretch) | at most 0.2% | 0.024% (an estimate from .noise) | extracted array | all |
+| Leakage into `in` (own row) | within 40 fA | +1.2 to +8.6 fA over the 13 codes | extracted array | ff_hot |
+| Ramp leakage, mean over a ramp (own row) | within 2 pA | 0.09 to 0.54 pA over the 13 codes | extracted array | ff_hot |
+| Supply gain at k = 0 and 12 (own row) | at most 0.2% | 0.0071% | extracted array | all, at 0 and 70 C |
+| Power-up, longest reset (own row) | at most 3 us | 2.19 to 2.25 us | extracted array | all |
+| Power-up, period after settling (own row) | within 1% | 0.008% | extracted array | all |
+| Array alone: DRC, LVS, ratio at k = 0 | zero errors, match, within 2% | 0 errors, match, +0.02% | extracted array | all |
+| Reading error, model, and model agreement | at most 2%, within 0.5% | the model is not built yet | none | none |
+| Logic benches and flow | no failure, no negative slack | not built as benches of the configuration yet | none | none |
 
 The design review's runs are in `doc/`: the mirror runs (ratio spread,
-leakage, the 16 pA period, the test path), the reset loop runs, the ranging
-runs (settling, the hold-off table and the logic cases), the reading runs,
-the review table and the design notes, which keep every failure with its
-cause and fix.
+leakage, the 16 pA period, the test path, the cascodes from `vcas`), the
+reset loop runs (with power-up), the ranging runs (settling, tau, the
+hold-off table and the logic cases), the reading runs, the layout runs, the
+corner crossings, the review table and the design notes, which keep every
+failure with its cause and fix. The layout of the array is plotted in
+`doc/mirror_array_layout.png`.
 
 ## 3 Use
 
