@@ -33,7 +33,7 @@ reset and ranging run documents and in the design notes.
      - Ratio bench, 30 samples at every code, tt and ss_cold. Run: sigma
        at most 0.77% (tt) and 0.82% (ss_cold), both at k = 7, in the first
        cut. With the cascodes from ``vcas`` and the extracted array, 0.87%
-       at k = 0 in the CI run of fac5c7c.
+       at k = 0 in the CI run of 924f415.
    * - 2
      - Eight minimum p+ diffusions on ``in`` leak about 0.5 pA at ff, 70 C,
        so the 16 pA reading falls 3.3% after a 27 C trim.
@@ -53,7 +53,7 @@ reset and ranging run documents and in the design notes.
        0.14 pA at 0.25 V and 0.06 pA at 0.5 V, but 5.6 pA with the ramp at
        0 V. The mean over a sweep of the ramp, held by the own row
        ``ramp_leakage``, is 0.09 to 0.54 pA on the extraction in the CI
-       run of fac5c7c.
+       run of 924f415.
    * - 4
      - The accuracy budget summed to 1.6%, not 1.2%, giving 2.4% with
        quantisation.
@@ -243,8 +243,8 @@ table below gives each repair with the run or test that shows it.
        pulse finder of the bench arithmetic fails a record with a pulse
        that ends early or a second firing within one pulse width.
      - Tests ``test_early_end_fails``, ``test_second_firing_fails`` and
-       ``test_pulse_that_never_ends_fails``. No record of the CI run of
-       fac5c7c had an early or double pulse. Reading row at every corner:
+       ``test_pulse_that_never_ends_fails``. No record of the CI runs of
+       fac5c7c and 924f415 had an early or double pulse. Reading row at every corner:
        0.27% at most on the schematic.
    * - R2
      - The fixture held the one-shot's latch with an ``.ic``, and the
@@ -284,7 +284,7 @@ table below gives each repair with the run or test that shows it.
 -----------------
 
 The table below rebuilds the plan's CPU budget from the CI run of commit
-fac5c7c on 8 cores, as the bench time summary of ``.ci/run`` printed it.
+924f415 on 8 cores, as the bench time summary of ``.ci/run`` printed it.
 A run's time runs from the writing of its deck to the last write of its
 log, so queueing is left out. The chip bench's time is that of its two
 ngspice runs, which run side by side. The summary leaves out the leakage
@@ -293,23 +293,23 @@ bench, a command bench whose runs it does not time.
 =========  ====  ===========  ==================
 Bench      Runs  CPU minutes  Plan's CPU minutes
 =========  ====  ===========  ==================
-reading    32    143.2        120
-chip       6     91.2         40
-powerup    3     49.2
-ratio      390   16.9         20
-noise      3     6.9
-testmode   3     4.8
+reading    32    157.0        120
+chip       6     97.6         40
+powerup    3     55.5
+ratio      390   17.9         20
+noise      3     6.8
+testmode   3     5.4
 reset      1     3.9
-linearity  1     1.5
-supply     12    1.5
-power      1     1.3
+power      1     1.5
+linearity  1     1.4
+supply     12    1.4
 =========  ====  ===========  ==================
 
-The spec check of the ALC configuration took 2668 s of wall time, its
-planted fault 141 s, the array's own configuration 50 s, and the whole of
-``.ci/run`` 48.3 minutes against the aim of 30 and the limit of 120. The
-charge tolerance and the extraction raised the reading and chip benches
-by factors of 2.3 over the first cut's rates, and the power-up bench is
-new. The model_sweep, model, logic and flow benches are not built yet, and
-the plan gives them about 70 CPU minutes, which would bring the run to
-about 57 minutes on 8 cores.
+The spec check of the ALC configuration took 2910 s of wall time, its
+planted fault 144 s, and the whole of ``.ci/run`` about 52 minutes against
+the aim of 30 and the limit of 120. The charge tolerance, the extraction
+and the longer reading records raised the reading and chip benches by
+factors of 2.5 over the first cut's rates, and the power-up bench is new.
+The model_sweep, model, logic and flow benches are not built yet, and the
+plan gives them about 70 CPU minutes, which would bring the run to about
+61 minutes on 8 cores.
