@@ -19,9 +19,10 @@ rtemp tprobe 0 1meg
 set num_threads=1
 
 * On the extracted array the operating points at k = 7 and 12 failed at
-* 0 C and 1.98 V. A 1e15 ohm shunt on every node lets them solve, and takes
-* about 1 fA from in, under 0.01% of the 16 pA reading. Set once before the
-* first run it did not help, so it is set again after every reset.
+* 0 C and 1.98 V. A 1e15 ohm shunt on every node lets them solve at tt, but
+* not at ff_hot with k = 7, and takes about 1 fA from in, under 0.01% of
+* the 16 pA reading. Set once before the first run it did not help, so it
+* is set again after every reset.
 option rshunt = 1e15
 set wr_singlescale
 set wr_vecnames
