@@ -255,7 +255,9 @@ table below gives each repair with the run or test that shows it.
        transient.
      - Power-up rows met at three corners. Power, testmode and reset
        figures unchanged to the printed digit (reset run document,
-       section 10). The reading bench converges by dynamic gmin stepping.
+       section 10). The reading bench's points solve by gmin stepping,
+       except the k = 7 points at ff_hot, 0 C, 1.98 V on the extraction
+       (reading run document, section 7).
    * - R3
      - Only the output units were cascoded, so the k = 0 gain moved 0.8%
        each way over the supply, four times the budget.

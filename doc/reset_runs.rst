@@ -381,6 +381,11 @@ after the settling time fails the run.
 ``C_in`` and ``n`` were measured once by an .ac of the core at k = 7 and
 1.6 nA at tt, outside the repository. From 1 to 100 Hz ``in`` showed
 164 pF and 20.8 nS, which gives ``tau = 7.9 ms`` and ``n = 3.0`` at 27 C.
+The tau bench, added later, gives 167.9 pF and 27.8 nS at the same point
+on the schematic (6.05 ms at tt, ranging run document, section 7). The
+deck keeps its own 164 pF and n = 3.0, whose 7.9 ms places the settling
+time about 10 ms later than the tau bench's figure would. The deck was not
+rerun with the tau bench's figures.
 The gate capacitance of the kit's pfet_01v8 model is 0.38 to 0.49 pF for
 each 8 um by 20 um device, so the 320 devices hold 2.3 times the 70 pF of
 the ALC architecture plan, section 4. The input unit carried 1.2 nA of the
