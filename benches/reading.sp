@@ -19,11 +19,14 @@ rtemp tprobe 0 1meg
 set num_threads=1
 
 * On the extracted array the operating points at k = 7 and 12 failed at
-* 0 C and 1.98 V. A 1e15 ohm shunt on every node lets them solve at tt, but
-* not at ff_hot with k = 7, and takes about 1 fA from in, under 0.01% of
-* the 16 pA reading. Set once before the first run it did not help, so it
-* is set again after every reset.
+* 0 C and 1.98 V. A 1e15 ohm shunt on every node lets them solve at tt, and
+* takes about 1 fA from in, under 0.01% of the 16 pA reading. At ff_hot with
+* k = 7 they also need up to 500 Newton iterations a step (itl1, 100 by
+* default) for the gmin stepping to complete. Stepping gmin in 20 fixed
+* steps solved that point too, but failed on three mismatch samples at tt.
+* reset restores the options, so both are set again after every reset.
 option rshunt = 1e15
+option itl1 = 500
 set wr_singlescale
 set wr_vecnames
 option numdgt = 9
@@ -48,6 +51,7 @@ foreach k 0 7 12
   alterparam itst = $&trim
   reset
   option rshunt = 1e15
+  option itl1 = 500
   option temp = 27
   tran 1u 2.4m
   wrdata trim_{$k}.txt v(pulse) @iphoto[current] @itester[current]
@@ -65,6 +69,7 @@ foreach k 0 7 12
     alterparam iph = $&photo
     reset
     option rshunt = 1e15
+    option itl1 = 500
     option temp = $row_temp
     * Room for two pulses with 12.6 pF on the ramp at ss_cold (MIM high and
     * the drawn group straps at k = 0); 1.3 ramps of 10 pF cut the second.

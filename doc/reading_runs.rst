@@ -294,5 +294,37 @@ run on a scratch edit of the bench), but the reading at k = 0 then moved
 from 0.26% to 0.78%. The shunt alone takes about 11 fA from ``in``, 0.07%
 of the 16 pA reading, so most of that shift comes from the shunt on other
 nodes, which was not traced. It was not kept.
-The reading row stays open on that one point, with the best figure of
-0.32% at the other eleven.
+The reading row went back on the open list at that point, with the best
+figure of 0.32% at the other eleven.
+
+The point was then cut down to its operating point alone: the k = 7
+normal-mode deck of that run, with only a 2 us transient, rerun by hand
+with ngspice (15 s a try). With the 1e15 ohm shunt, dynamic gmin stepping
+and then true gmin stepping ran out of Newton iterations. Three further
+attempts were made on such copies:
+
+6. ``option pivrel = 1e-2`` and ``option sparse`` (a different pivoting
+   and the other matrix solver). ``pivrel`` let source stepping solve
+   the point; ``sparse`` failed as before. Not kept.
+7. ``option gminsteps = 20`` (spice3 gmin stepping in 20 fixed steps) with
+   ``itl1 = 500``. It solved the point, and ``signoff sim signoff/alc.toml
+   reading --corner ff_hot --samples 0 --at vdd=1.98 --at temp=0 --out
+   build/rs6`` met the row at 0.28%. But ``signoff sim signoff/alc.toml
+   reading --corner tt --samples 5 --at vdd=1.98 --at temp=0 --out
+   build/rs7`` lost three of the five mismatch samples: the fixed steps
+   failed at k = 12 (two samples) and k = 0 (one sample), where the
+   dynamic stepping had solved them. Not kept.
+8. ``option itl1 = 500`` alone (up to 500 Newton iterations a step in
+   place of 100), with the dynamic stepping left as it is. On the hand
+   copies it solved both k = 7 points at ff_hot (one by true gmin
+   stepping after the dynamic stepping failed) and the three mismatch
+   points that attempt 7 lost, each to the same operating point as the
+   1e14 ohm shunt gave within 0.01 mV on ``in``. It is in the bench,
+   set again after every ``reset`` because ``reset`` restores the
+   options. ``signoff sim signoff/alc.toml reading --corner ff_hot
+   --samples 0 --at vdd=1.98 --at temp=0 --out build/rs8`` met the row at
+   0.28% (0.26% at k = 0, 0.15% at k = 7 and 12), and the same at tt with
+   ``--samples 5 --out build/rs9`` gave 0.26% nominal and 0.34 to 0.57%
+   over the five samples, with no operating point left to a transient
+   fallback in either run. Iterations change how the solver reaches the
+   point and not the circuit, so the design and the shunt are as before.
