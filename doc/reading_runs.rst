@@ -318,8 +318,10 @@ attempts were made on such copies:
    place of 100), with the dynamic stepping left as it is. On the hand
    copies it solved both k = 7 points at ff_hot (one by true gmin
    stepping after the dynamic stepping failed) and the three mismatch
-   points that attempt 7 lost, each to the same operating point as the
-   1e14 ohm shunt gave within 0.01 mV on ``in``. It is in the bench,
+   points that attempt 7 lost. The k = 7 point at 2 nA came to the
+   operating point that the 1e14 ohm shunt gave, within 0.01 mV on
+   ``in``, and the mismatch points to the one that the bench without
+   ``itl1`` gave. It is in the bench,
    set again after every ``reset`` because ``reset`` restores the
    options. ``signoff sim signoff/alc.toml reading --corner ff_hot
    --samples 0 --at vdd=1.98 --at temp=0 --out build/rs8`` met the row at
