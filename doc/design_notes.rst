@@ -146,5 +146,8 @@ each reset, lets the points solve. A second failure hid behind the first:
 at ss_cold the records of 1.3 ramps of 10 pF ended before the second pulse
 at k = 0, where the ramp holds about 12.6 pF, so the records now last 1.5
 ramps. With both changes one point, ff_hot at 0 C and 1.98 V with k = 7,
-still found no operating point in CI, and the reading row stays open on
-it. The attempts are in the reading run document, section 7.
+still found no operating point in CI: its gmin stepping ran out of the
+default 100 Newton iterations a step. Up to 500 iterations a step
+(``itl1``), set after each reset beside the shunt, solve it, and every
+point met the row in the CI run of 32b151d. The attempts are in the
+reading run document, section 7.

@@ -61,9 +61,9 @@ reset and ranging run documents and in the design notes.
      - The budget is a linear sum held to 1.2%.
      - Reading rows at every corner. Run: 0.27% at most at all 12 points
        on the schematic array. On the extraction, in the CI run of
-       924f415, 0.32% at most at 11 of 12 points. At ff_hot, 0 C and
-       1.98 V the k = 7 points find no operating point (reading run
-       document, section 7). Open on that point.
+       32b151d, 0.20 to 0.32% at all 12 points, and 0.30 to 0.94% over
+       five mismatch samples at tt (reading run document, section 7).
+       Met.
    * - 5
      - A first stage with a gain of 200 to 350 clamps before the crossing
        and needs 8 to 14 us to slew back at ss_cold.
@@ -256,8 +256,9 @@ table below gives each repair with the run or test that shows it.
      - Power-up rows met at three corners. Power, testmode and reset
        figures unchanged to the printed digit (reset run document,
        section 10). The reading bench's points solve by gmin stepping,
-       except the k = 7 points at ff_hot, 0 C, 1.98 V on the extraction
-       (reading run document, section 7).
+       with up to 500 Newton iterations a step for the k = 7 points at
+       ff_hot, 0 C, 1.98 V on the extraction (reading run document,
+       section 7).
    * - R3
      - Only the output units were cascoded, so the k = 0 gain moved 0.8%
        each way over the supply, four times the budget.
@@ -286,7 +287,7 @@ table below gives each repair with the run or test that shows it.
 -----------------
 
 The table below rebuilds the plan's CPU budget from the CI run of commit
-924f415 on 8 cores, as the bench time summary of ``.ci/run`` printed it.
+32b151d on 8 cores, as the bench time summary of ``.ci/run`` printed it.
 A run's time runs from the writing of its deck to the last write of its
 log, so queueing is left out. The chip bench's time is that of its two
 ngspice runs, which run side by side. The summary leaves out the leakage
@@ -295,23 +296,24 @@ bench, a command bench whose runs it does not time.
 =========  ====  ===========  ==================
 Bench      Runs  CPU minutes  Plan's CPU minutes
 =========  ====  ===========  ==================
-reading    32    157.0        120
-chip       6     97.6         40
-powerup    3     55.5
-ratio      390   17.9         20
-noise      3     6.8
-testmode   3     5.4
-reset      1     3.9
-power      1     1.5
-linearity  1     1.4
-supply     12    1.4
+reading    32    143.4        120
+chip       6     89.0         40
+powerup    3     50.4
+ratio      390   16.0         20
+noise      3     6.3
+testmode   3     5.2
+reset      1     3.6
+supply     12    1.5
+power      1     1.3
+linearity  1     1.1
 =========  ====  ===========  ==================
 
-The spec check of the ALC configuration took 2910 s of wall time, its
-planted fault 144 s, and the whole of ``.ci/run`` about 52 minutes against
-the aim of 30 and the limit of 120. The charge tolerance, the extraction
-and the longer reading records raised the reading and chip benches by
-factors of 2.5 over the first cut's rates, and the power-up bench is new.
-The model_sweep, model, logic and flow benches are not built yet, and the
-plan gives them about 70 CPU minutes, which would bring the run to about
-61 minutes on 8 cores.
+The spec check of the ALC configuration took 2648 s of wall time, the
+whole ``signoff run`` of it 2798 s with its planted fault (150 s), and the
+whole of ``.ci/run`` about 48 minutes from the clone to the last line,
+against the aim of 30 and the limit of 120. The charge tolerance, the
+extraction and the longer reading records raised the reading and chip
+benches by factors of 2.5 over the first cut's rates, and the power-up
+bench is new. The model_sweep, model, logic and flow benches are not
+built yet, and the plan gives them about 70 CPU minutes, which would
+bring the run to about 57 minutes on 8 cores.

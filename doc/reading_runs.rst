@@ -330,3 +330,9 @@ attempts were made on such copies:
    over the five samples, with no operating point left to a transient
    fallback in either run. Iterations change how the solver reaches the
    point and not the circuit, so the design and the shunt are as before.
+
+In the CI run of commit 32b151d, with attempt 8 in the bench, all 12
+corner points met the row, at 0.20 to 0.32% (0.32% at ff_hot, 70 C and
+1.98 V), so the stretch row of 1% was met too, and the five mismatch
+samples at tt gave 0.30 to 0.94% (0.94% for sample 3 at 70 C and
+1.98 V). The reading row is off the open list.

@@ -34,23 +34,22 @@ itest ┘      ▲                  ▲  seli/selo          ├─ ramp_cap (10 
 ## 2 Results
 
 The table below gives each row of the specification and the project's own
-rows with its figure. Every figure comes from the CI run of commit 924f415
+rows with its figure. Every figure comes from the CI run of commit 32b151d
 (`.ci/run` on a fresh clone with an empty HOME and the shared lock beside
 it, which runs `signoff run` on `signoff/alc.toml` and
 `signoff/mirror_array.toml`), in which mirror_array was simulated from its
 Magic extraction (capacitance only) and every other block from its
-schematic netlist. That run met every row that it measured except one
-point of the reading row, which gave no value, and so ended in `SIGNOFF
-FAIL`. The reading row now stands on the open list in `signoff/pending`
-with its best figure, and the commits after 924f415 change only that list
-and the documents. The array's own configuration ended in `SIGNOFF PASS`.
+schematic netlist. That run met every row that it measured and ended in
+`SIGNOFF OPEN`, because the rows of the model, the logic benches and the
+flow are not built yet and stand on the open list in `signoff/pending`.
+The array's own configuration ended in `SIGNOFF PASS`.
 
 | Row | Limit | Figure | Netlist | Corners |
 |---|---|---|---|---|
 | Conversion from reset, tt | within 10% | +5.86% (15 nA ends at k = 9), +5.74% (0.9 nA ends at k = 6) | extracted array | tt |
 | Conversion from reset | within 30% | +18.38% (ss_cold), -6.16% (ff_hot), right codes | extracted array | all |
 | Linearity at ratio 128 | within 1% | +0.42% | extracted array | ff_hot |
-| Reading error after trim | at most 2% | not met: 0.32% at most at 11 of 12 points; at ff_hot, 0 C, 1.98 V the k = 7 points find no operating point (0.27% at most at all 12 points on the schematic, from the reading run document, section 7) | extracted array | all, at 0 and 70 C, 1.62 and 1.98 V |
+| Reading error after trim | at most 2% (stretch 1%) | 0.20 to 0.32% at all 12 points (0.32% at ff_hot, 70 C, 1.98 V) | extracted array | all, at 0 and 70 C, 1.62 and 1.98 V |
 | Reading error, mismatch | at most 2% | 0.94% (sample 3, 70 C, 1.98 V) | extracted array | tt, 5 samples |
 | Untrimmed ratio sigma | at most 2% | 0.87% (k = 0) | extracted array | tt, 30 samples |
 | Reset time | at most 10 us | 7.60 us | extracted array | ss_cold |
