@@ -244,8 +244,10 @@ table below gives each repair with the run or test that shows it.
        that ends early or a second firing within one pulse width.
      - Tests ``test_early_end_fails``, ``test_second_firing_fails`` and
        ``test_pulse_that_never_ends_fails``. No record of the CI runs of
-       fac5c7c and 924f415 had an early or double pulse. Reading row at every corner:
-       0.27% at most on the schematic.
+       fac5c7c, 924f415 and 32b151d had an early or double pulse (every
+       reading run of 32b151d gave a value, which the pulse finder
+       refuses to such a record). Reading row at every corner: 0.27% at
+       most on the schematic, 0.32% at most on the extraction (32b151d).
    * - R2
      - The fixture held the one-shot's latch with an ``.ic``, and the
        reading bench's operating point came from the transient fallback.
