@@ -6,10 +6,17 @@
 
 module alc_ctrl #(
   // Hold-off in ramps after a restart, ten bits a range code, k = 0 rightmost
-  parameter logic [129:0] HOLDOFF = {10'd1,   10'd1,   10'd1,   10'd2,
-                                     10'd4,   10'd7,   10'd13,  10'd26,
-                                     10'd52,  10'd104, 10'd207, 10'd414,
-                                     10'd828}
+  parameter logic [129:0] HOLDOFF      = {10'd1,   10'd1,   10'd1,   10'd2,
+                                          10'd4,   10'd7,   10'd13,  10'd26,
+                                          10'd52,  10'd104, 10'd207, 10'd414,
+                                          10'd828},
+  // Hold-off after a change of mode or of input units, ten time constants
+  // of the gate at the fast window edge, from the model's tau at the slow
+  // corner
+  parameter logic [129:0] HOLDOFF_LONG = {10'd2,   10'd3,   10'd5,   10'd8,
+                                          10'd14,  10'd23,  10'd40,  10'd69,
+                                          10'd118, 10'd204, 10'd353, 10'd610,
+                                          10'd979}
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -32,6 +39,7 @@ module alc_ctrl #(
 
   localparam logic [3:0] K_RESET   = 4'd7;
   localparam logic [3:0] K_MAX     = 4'd12;
+  localparam logic [3:0] K_OUTPUT  = 4'd7;    // highest code on one input unit
   localparam logic [7:0] FAST      = 8'd32;   // shortest period in the window
   localparam logic [7:0] SLOW      = 8'd128;  // longest period in the window, included
   localparam logic [1:0] BLANK     = 2'd2;    // crossing latency in clocks
@@ -51,11 +59,10 @@ module alc_ctrl #(
   logic [3:0] pulses;
 
   alc_pulse_count pulse_count (
-    .clk         (clk),
-    .rst_n       (rst_sync_n),
-    .pulse_rst_n (rst_n),
-    .pulse       (pulse),
-    .pulses      (pulses)
+    .clk    (clk),
+    .rst_n  (rst_sync_n),
+    .pulse  (pulse),
+    .pulses (pulses)
   );
 
   // ─── Setting inputs ──────────────────────────────────────────────────────
@@ -114,6 +121,7 @@ module alc_ctrl #(
   logic        judged;
   logic [7:0]  period;
   logic        restart;
+  logic        extended;
   logic [3:0]  forced;
 
   always_comb begin
@@ -212,8 +220,13 @@ module alc_ctrl #(
       end
     end
 
+    // A change of input units moves the mirror gain by a factor of two, and a
+    // change of mode puts the test pin's charge on the gate, so both wait out
+    // the long table. Output groups and timeouts that keep k take the short one.
+    extended = mode_change || (k_next != k && (k > K_OUTPUT || k_next > K_OUTPUT));
+
     if (restart) begin
-      hold_next  = holdoff(k_next);
+      hold_next  = holdoff(k_next, extended);
       blank_next = BLANK;
       timer_next = 8'd1;
     end
@@ -227,7 +240,7 @@ module alc_ctrl #(
       tm           <= 1'b0;
       tcode_q      <= 4'd0;
       timer        <= 8'd1;
-      hold         <= holdoff(K_RESET);
+      hold         <= holdoff(K_RESET, 1'b0);
       blank        <= BLANK;
       busy         <= 1'b0;
       ramp         <= 6'd0;
@@ -267,8 +280,9 @@ module alc_ctrl #(
   // ─── Hold-off table ──────────────────────────────────────────────────────
   // The pulse that ends the ramp in progress at a restart is counted as well,
   // because that ramp is only part of a period.
-  function automatic logic [10:0] holdoff(input logic [3:0] range);
-    holdoff = {1'b0, HOLDOFF[10 * range +: 10]} + 11'd1;
+  function automatic logic [10:0] holdoff(input logic [3:0] range, input logic long_table);
+    holdoff = {1'b0, long_table ? HOLDOFF_LONG[10 * range +: 10]
+                                : HOLDOFF[10 * range +: 10]} + 11'd1;
   endfunction
 
   // ─── Mirror selects ──────────────────────────────────────────────────────

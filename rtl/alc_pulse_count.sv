@@ -6,8 +6,7 @@
 
 module alc_pulse_count (
   input  logic       clk,
-  input  logic       rst_n,        // clk-domain reset
-  input  logic       pulse_rst_n,  // raw asynchronous reset
+  input  logic       rst_n,        // synchronised reset, for both domains
   input  logic       pulse,
   output logic [3:0] pulses        // new pulses since the last clock
 );
@@ -31,9 +30,15 @@ module alc_pulse_count (
   endfunction
 
   // Gray counter on the pulse edge
-  always_ff @(posedge pulse or negedge pulse_rst_n) begin
-    if (!pulse_rst_n) gray <= 4'd0;
-    else              gray <= bin_to_gray(gray_to_bin(gray) + 4'd1);
+  // The counter takes the synchronised reset, which has an edge at the first
+  // clock of a reset held low from time zero. The raw reset has none then,
+  // and in darkness no pulse comes either, so a simulation would keep the
+  // counter unknown although the flip-flop's reset is a level. Release is
+  // asynchronous to pulse, but the first count from zero moves one bit, so a
+  // pulse at the release is counted once or not at all.
+  always_ff @(posedge pulse or negedge rst_n) begin
+    if (!rst_n) gray <= 4'd0;
+    else        gray <= bin_to_gray(gray_to_bin(gray) + 4'd1);
   end
 
   // Crossing into clk

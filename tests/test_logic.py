@@ -2,49 +2,30 @@
 # test_logic.py
 # Icarus benches of the conversion control
 # ══════════════════════════════════════════════════════════════════════════
+import importlib.util
 import pathlib
-import re
-import shutil
-import subprocess
 
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-RTL = sorted((ROOT / "rtl").glob("*.sv"))
-BENCHES = ROOT / "tests" / "logic"
 
-
-def figure(output, name):
-    """The one integer printed as 'name = N'."""
-    found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", output, re.M)
-    if len(found) != 1:
-        raise ValueError(f"{name} printed {len(found)} times")
-    if not re.fullmatch(r"\d+", found[0]):
-        raise ValueError(f"{name} is not a count: {found[0]}")
-    return int(found[0])
+spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
+logic = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(logic)
+figure = logic.figure
 
 
 def run_bench(bench, folder):
-    iverilog = shutil.which("iverilog")
-    vvp = shutil.which("vvp")
-    if iverilog is None or vvp is None:
-        pytest.fail("iverilog and vvp are needed for the logic benches")
-    assert RTL, "no SystemVerilog under rtl/"
-
-    image = folder / f"{bench}.vvp"
-    build = subprocess.run(
-        [iverilog, "-g2012", "-o", str(image), *map(str, RTL), str(BENCHES / f"{bench}.sv")],
-        capture_output=True, text=True)
-    assert build.returncode == 0, build.stdout + build.stderr
-
-    run = subprocess.run([vvp, "-n", str(image)], capture_output=True, text=True, cwd=folder)
-    assert run.returncode == 0, run.stdout[-4000:] + run.stderr
-    return run.stdout
+    extra = next(extra for name, extra, _, _ in logic.BENCHES if name == bench)
+    try:
+        return logic.run_bench(bench, folder, extra)
+    except logic.BenchError as error:
+        pytest.fail(str(error))
 
 
 # ─── Benches ───────────────────────────────────────────────────────────────
 def test_control_bench(tmp_path):
-    output = run_bench("tb_alc_ctrl", tmp_path)
+    output = run_bench("tb_alc", tmp_path)
     misses = [line for line in output.splitlines() if line.startswith(("FAIL", "case"))
               and not line.endswith(": pass")]
     assert figure(output, "logic.failures") == 0, "\n".join(misses)
@@ -79,3 +60,42 @@ def test_figure_garbled_value_fails():
 def test_figure_printed_twice_fails():
     with pytest.raises(ValueError):
         figure("logic.failures = 0\nlogic.failures = 2\n", "logic.failures")
+
+
+# ─── Command bench ─────────────────────────────────────────────────────────
+CONTROL = "case a: pass\nlogic.cases = 1\nlogic.cases_failed = 0\nlogic.failures = 0\n"
+RESET = "logic.unknown_outputs = 0\n"
+
+
+def fake_runs(monkeypatch, outputs):
+    def run(bench, folder, extra=()):
+        result = outputs[bench]
+        if isinstance(result, Exception):
+            raise result
+        return result
+    monkeypatch.setattr(logic, "run_bench", run)
+
+
+def test_command_prints_both_figures(monkeypatch, capsys, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    fake_runs(monkeypatch, {"tb_alc": CONTROL.replace("failures = 0", "failures = 3"),
+                            "tb_reset": RESET})
+    assert logic.main() == 0
+    assert capsys.readouterr().out == "failures = 3\nunknown_outputs = 0\n"
+
+
+@pytest.mark.parametrize("control, reset", [
+    (logic.BenchError("does not build"), RESET),
+    (CONTROL, logic.BenchError("exited with 1")),
+    (CONTROL.replace("logic.failures = 0\n", ""), RESET),
+    (CONTROL + "logic.failures = 0\n", RESET),
+    (CONTROL, "logic.unknown_outputs = x\n"),
+    ("logic.cases = 0\nlogic.cases_failed = 0\nlogic.failures = 0\n", RESET),
+])
+def test_command_fails_without_a_figure(monkeypatch, capsys, tmp_path, control, reset):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    fake_runs(monkeypatch, {"tb_alc": control, "tb_reset": reset})
+    assert logic.main() != 0
+    out = capsys.readouterr().out
+    failed = "tb_alc" if control is not CONTROL else "tb_reset"
+    assert ("failures" if failed == "tb_alc" else "unknown_outputs") + " = " not in out
