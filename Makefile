@@ -9,7 +9,7 @@ NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
 RTL      := $(wildcard rtl/*.sv)
 
-.PHONY: all cells logic layout test convert clean settling crossings
+.PHONY: all cells logic layout test convert convert_model clean settling crossings
 
 all: cells logic layout
 
@@ -52,6 +52,15 @@ clean:
 # one conversion of the whole circuit from reset at tt, both chip inputs
 convert: cells logic
 	signoff sim signoff/alc.toml chip --corner tt
+
+# the same two conversions on the real-number model, in seconds
+build/model/convert.vvp: model/alc_model.sv model/convert.sv $(RTL)
+	@mkdir -p build/model
+	iverilog -g2012 -s convert -o $@ model/alc_model.sv model/convert.sv $(RTL)
+
+convert_model: build/model/convert.vvp
+	vvp -n $< +current=0.9e-9
+	vvp -n $< +current=15e-9
 
 # range-change settling transient of the core, too long for CI
 SETTLING_CORNERS := tt,ss_cold,ff_hot

@@ -151,3 +151,86 @@ default 100 Newton iterations a step. Up to 500 iterations a step
 (``itl1``), set after each reset beside the shunt, solve it, and every
 point met the row in the CI run of 32b151d. The attempts are in the
 reading run document, section 7.
+
+13. The model read every parameter into one array
+-------------------------------------------------
+
+The first model bench (``signoff sim signoff/alc.toml model --corner tt``)
+gave a period 3.6% short of the core. Icarus 13 compiled the ``case`` on the
+parameter name, a string, into a compare of unequal widths, so every line of
+the parameter file landed in ``cap`` and the rest kept their defaults. It
+printed ``VVP ERROR`` and exited 0. The reader is now an ``if`` chain, and
+the model bench and the tester's sessions fail on any ``VVP ERROR`` line.
+
+14. Unknown pins at time zero switched the mirror
+-------------------------------------------------
+
+At the first clock the select and mode pins left ``x`` for 0, and the model
+took that as 158 units and test mode switched off, a gain step of about
+-10% that then settled. Only a change between known levels now moves the
+gate.
+
+15. The model's dead time reached zero on fast ramps
+----------------------------------------------------
+
+The delay and dead time are tables against the ramp slope, interpolated in
+the log of the slope. Past the steepest slope measured they were
+extrapolated, and at 128 nA on k = 0 they fell to zero, so the model gave up
+to 92 pulses within one clock, beyond the 15 that the pulse counter holds.
+The values of the steepest slope are now held beyond it, because the
+one-shot cannot repeat faster.
+
+16. The model froze the gate in darkness
+----------------------------------------
+
+With no photocurrent the first model had an infinite time constant and no
+memory of the gate, so light after darkness found the mirror settled at
+once. In darkness only the units discharge the gate, and their current
+falls as ``u0 / (1 + u0 t / (C_in nUT))`` with ``C_in nUT = tau_low
+i_low``, about 4e-12 A s. Below the low point of the tau bench the model
+now holds ``C_in nUT`` and ``nUT``, because the power law through the two
+measured points gave 29 s at 40 fA and a slope voltage below kT/q. After
+the light goes out the mirror goes on giving pulses for about 0.3 s at
+k = 0, and the logic bench's darkness cases wait for that.
+
+17. A power-on reset held from time zero left the pulse counter unknown
+------------------------------------------------------------------------
+
+The Gray pulse counter was reset only by a falling edge of ``rst_n``. A
+testbench that holds ``rst_n`` low from time zero gives no edge, and in
+darkness no pulse comes either, so in simulation the counter stayed
+unknown, although the flip-flop's reset is a level in silicon. Icarus takes
+an unknown ``if`` condition as false, so the outputs stayed known while the
+control ignored every pulse and walked to k = 0. The reset test counted
+31976 unknown bits once it also watched the outputs of the blocks inside
+``alc_ctrl``. The counter now takes the synchronised reset, which falls at
+the first clock of a reset held from time zero, and the test shows no
+unknown bit in either case.
+
+18. The hold-off was short after test mode and input-unit changes
+-----------------------------------------------------------------
+
+The block benches of the model measure the gate steps directly. Entering
+test mode puts -57 to -76 mV on ``in`` (the test pin's capacitance joins
+it), a gain step of three to eight times, and at k above 7 a change of k
+switches input units, so the gain jumps by a factor of two. The hold-off
+table was set for the few percent that output groups put on the gate, and
+the time constant falls more slowly than 1 / I (about I^-0.8), so the
+table's halving per code left only three time constants at k = 6 to 9. The
+logic bench read the first result after test mode 0.8 to 2.7% high. Every
+change of mode or of input units now waits out a second table,
+``HOLDOFF_LONG``, of ten time constants at the fast window edge with the
+slow corner's tau (979 ramps at k = 0 to 2 at k = 12), and every first
+result of the logic bench lies within 0.06% of the settled reading.
+
+19. The model's parameter decks took three minutes a corner
+-----------------------------------------------------------
+
+Each operating point of the extracted array first spent the 500 Newton
+iterations of ``itl1`` on a direct attempt that never converged, then
+stepped gmin. Sweeps that started at zero photocurrent stepped gmin at
+every point. The parameter deck now skips the direct attempt
+(``option noopiter``), keeps every current inside the window, and steps the
+codes with ``alter`` in one run, which took the mirror part from 150 s to
+about 45 s at tt. Under mismatch the comparator's threshold left the first
+static sweep of 10 mV, so it now sweeps 120 mV.
