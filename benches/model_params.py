@@ -192,9 +192,14 @@ echo "step 3 1 $&v8"
 
 
 # ─── Comparator, one-shot and reset ────────────────────────────────────────
-# An ideal current charges the ramp without the array, from 50 mV below the
-# threshold so that the comparator starts far from balance.
-def dead_deck(header, netlist, vdd, temp):
+# An ideal current charges the ramp without the array. Two runs share one
+# set of instances, so that a mismatch sample draws the same devices in
+# both: the first sweeps the held ramp for the comparator's threshold with
+# the one-shot's trigger held low, and the second
+# starts the ramp 50 mV below that threshold, so that the comparator starts
+# far from balance, and times each edge at three slopes.
+def dead_deck(header, netlist, vdd, threshold=None):
+    preset = 0.45 if threshold is None else threshold - 0.05
     lines = [f"""* model parameters of the comparator, one-shot and reset switch
 .include {header}
 .include {netlist}
@@ -210,41 +215,49 @@ cref     vref    0  10p
 
 xbias    vdd 0 ibias pbias vcas bias
 iramp    0 ramp  dc 0
-* holds the ramp below the threshold for the sweep, opened for the transients
-vpreset  preset  0  0.45
-rpreset  preset  ramp  1meg
+vpreset  preset  0  {preset:.6g}
+rpreset  preset  ramp  {'1meg' if threshold is None else '1e18'}
 xcap     ramp 0 ramp_cap
 xcompare vdd 0 ramp vref pbias trip comparator
-xpulse   vdd 0 trip pbias rst pulse one_shot
+xpulse   vdd 0 {'idle' if threshold is None else 'trip'} pbias rst pulse one_shot
 xreset   vdd 0 ramp rst reset_switch
 cw_ramp  ramp    0  200f
 cw_pbias pbias   0  40f
 cw_trip  trip    0  10f
 cw_rst   rst     0  10f
 cw_pulse pulse   0  20f
-
-* static copy for the threshold, because the one-shot has no operating
-* point while trip is high
-vsweep   sweep   0  0.5
-xstatic  vdd 0 sweep vref pbias static comparator
-cw_stat  static  0  10f
+vidle    idle    0  0
 
 .nodeset v(xpulse.fire) = 0
-.ic v(ramp) = 0.45
-.save v(ramp) v(vdd) v(static) v(pulse) v(rst)
+.ic v(ramp) = {preset:.6g}
+.save v(ramp) v(vdd) v(trip) v(pulse) v(rst)
 
 .control
 set num_threads=1
-
-dc vsweep 0.44 0.56 20u
+"""]
+    if threshold is None:
+        # The one-shot has no operating point while trip is high, so its
+        # trigger is held low for the sweep. A coarse sweep over +-100 mV
+        # finds the crossing, because the offset's sigma is about 15 mV.
+        lines.append("""dc vpreset 0.4 0.6 1m
+let half = v(vdd)[0] / 2
+let v_coarse = -1
+meas dc v_coarse when v(trip)=half rise=1
+let low = v_coarse - 2m
+let high = v_coarse + 2m
+set low = "$&low"
+set high = "$&high"
+destroy all
+dc vpreset $low $high 10u
 let half = v(vdd)[0] / 2
 let v_trip = -1
-meas dc v_trip when v(static)=half rise=1
+meas dc v_trip when v(trip)=half rise=1
 echo "vth 0 0 $&v_trip"
-set vth = "$&v_trip"
-destroy all
-alter rpreset = 1e18
-"""]
+.endc
+.end
+""")
+        return "\n".join(lines)
+
     for index, current in enumerate(SLOPE_CURRENTS):
         stop = 12.6e-12 * 0.05 / current + 30e-6
         lines.append(f"""* ─── Slope {index} {"─" * 60}
@@ -260,10 +273,10 @@ let t_release = -1
 let t_start = -1
 let v_start = 1
 let v_before = -1
-meas tran t_cross when v(ramp)=$vth rise=1
+meas tran t_cross when v(ramp)={threshold:.7g} rise=1
 let t_before = t_cross - 5u
 meas tran v_before find v(ramp) at=$&t_before
-let slope = ($vth - v_before) / 5u
+let slope = ({threshold:.7g} - v_before) / 5u
 meas tran t_rise when v(pulse)=half rise=1 from=$&t_cross
 meas tran t_fall when v(pulse)=half fall=1 from=$&t_rise
 meas tran t_release when v(rst)=half fall=1 from=$&t_cross
@@ -341,7 +354,10 @@ def extract(header, netlist, vdd, temp, folder):
     os.makedirs(folder, exist_ok=True)
     header = condition_header(header, vdd, temp, folder, os.path.basename(folder))
     ramp = run(ramp_deck(header, netlist, vdd, temp), folder, "ramp")
-    dead = run(dead_deck(header, netlist, vdd, temp), folder, "dead")
+    threshold = need(run(dead_deck(header, netlist, vdd), folder, "threshold"), ("vth", 0, 0))
+    if not 0.4 < threshold < 0.6:
+        raise ParameterError(f"comparator threshold {threshold:g} V")
+    dead = run(dead_deck(header, netlist, vdd, threshold), folder, "dead")
     thermal = 1.380649e-23 * (temp + 273.15) / 1.602176634e-19
     parameters = {name: [] for name in ("cap", "gain", "leak_in", "leak_ramp")}
 
@@ -371,10 +387,7 @@ def extract(header, netlist, vdd, temp, folder):
         middle = [out(1, point) for point in range(3)]
         parameters["leak_ramp"].append(simpson(middle) - middle[1])
 
-    vth = need(dead, ("vth", 0, 0))
-    if not 0.4 < vth < 0.6:
-        raise ParameterError(f"comparator threshold {vth:g} V")
-    parameters["vth"] = vth
+    parameters["vth"] = threshold
     for name in ("slope", "delay", "dead"):
         parameters[name] = []
     starts, widths = [], []

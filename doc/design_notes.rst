@@ -232,5 +232,10 @@ stepped gmin. Sweeps that started at zero photocurrent stepped gmin at
 every point. The parameter deck now skips the direct attempt
 (``option noopiter``), keeps every current inside the window, and steps the
 codes with ``alter`` in one run, which took the mirror part from 150 s to
-about 45 s at tt. Under mismatch the comparator's threshold left the first
-static sweep of 10 mV, so it now sweeps 120 mV.
+about 45 s at tt. Under mismatch four of five samples failed: the
+threshold came from a static copy of the comparator, which draws its own
+mismatch, so the ramp's edges were timed against another comparator's
+offset (0.522 V against 0.474 V on one sample). The threshold is now swept
+on the comparator of the transient, in a first run of the same instances
+with the one-shot's trigger held low, over 200 mV because the offset's
+sigma is about 15 mV, and the transient starts 50 mV below it.
