@@ -77,22 +77,36 @@ failure with its cause and fix. The layout of the array is plotted in
 ## 3 Use
 
 Two commands do all the set-up on a fresh machine. The first passes the
-tests and runs the whole sign-off, and the second runs one conversion of the
-whole circuit at the typical corner and prints the code and count of each
-chip input.
+tests and runs the whole sign-off. The second runs one conversion of the
+whole circuit on transistors at the typical corner and prints the code and
+count of each chip input, which takes about 8.5 minutes. The third runs
+the same two conversions on the real-number model with the logic in
+Icarus, which answers in under a second.
 
     bash .ci/run
     make convert
+    make convert_model
+
+The model starts the common gate from its power-up value, about 0.5 V
+above its settled level, as the transistors do after a supply ramp, while
+the transistor bench starts from its operating point. At 0.9 nA the model
+therefore walks down to k = 5 before the gate has settled and converts
+there, 355 ms after reset, where the transistor bench ends at k = 6.
 
 Three longer runs stay outside CI and are recorded in `doc/`. `make layout`
 draws the mirror array and prints each group's centroid, `make crossings`
 runs each block's shortest bench at the corner crossings, and `make
 settling` runs the range-change settling transient of the core.
+`python3 doc/plots.py build/signoff/alc RUN` draws the datasheet's curves
+from the model sweep of a signoff run; it needs matplotlib, which CI does
+not install.
 
-The project needs `signoff`, the sign-off command of this machine. `.ci/run`
-runs the tests (`make test`) and `signoff run` on each configuration in
-`signoff/`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
-means that every failed item is on the open list in `signoff/pending`.
+The project needs `signoff`, the sign-off command of this machine, and
+OpenROAD-flow-scripts in `$FLOW_HOME` for the logic's flow. `.ci/run` runs
+the tests (`make test`, with the cocotb tester procedure and the logic
+benches) and `signoff run` on each configuration in `signoff/`. Only a last
+line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
+failed item is on the open list in `signoff/pending`.
 
 ## 4 Layout of the repository
 
@@ -101,8 +115,11 @@ means that every failed item is on the open list in `signoff/pending`.
 | `cells/` | xschem leaf cells |
 | `layout/` | the Magic Tcl script and placement table of the mirror array, and its plot script |
 | `alc_core.spice` | the level above the leaves, with estimated wire loads |
-| `benches/` | ngspice decks, their bench sources and the arithmetic behind their figures |
+| `benches/` | ngspice decks, the model's parameter benches, their bench sources and the arithmetic behind their figures |
+| `model/` | the real-number model of the analog core, and the model conversion of `make convert_model` |
 | `rtl/` | conversion control in SystemVerilog |
+| `tester/` | the tester procedure in cocotb, shared by its test and the model sweep |
+| `flow/` | the stock OpenROAD flow script, configuration and constraints of the conversion control |
 | `signoff/` | the sign-off configuration, its locked limits and the open list |
-| `tests/` | tests of the measurement code and the logic benches |
-| `doc/` | the design review table and the record of attempts |
+| `tests/` | tests of the measurement code, the logic benches, the tester procedure and the planted faults |
+| `doc/` | the datasheet, the design review table, the record of attempts and the plots |
