@@ -136,7 +136,9 @@ now hold that rule.
 4. Logic cases
 --------------
 
-``tests/logic/tb_alc_ctrl.sv`` runs alc_ctrl around a loop model in Icarus.
+This section describes the first logic bench, which section 8 replaces with
+a bench around the real-number model.
+``tests/logic/tb_alc_ctrl.sv`` ran alc_ctrl around a loop model in Icarus.
 The model makes each period from a table or from an input current through
 the ratio 2^(7-k), plus 3 us of dead time. For the settling cases it
 stretches the charge time by w, which recovers with tau_r(0) = 119.8 ramps
@@ -368,3 +370,61 @@ ff_hot   107.2    277.2    168.4       6.29
   extracted array it is 277.2 ms, that is 120.9 ramps, which would raise
   H(0) from 828 to 836. The tt transient's 0-to-1 figure, counted double
   as section 2 does, gives 129.0 ramps. The table has not been changed.
+
+8. Logic bench around the model
+-------------------------------
+
+``tests/logic/tb_alc.sv`` runs alc_ctrl around ``model/alc_model.sv`` with
+the model's default parameters, the block benches' figures at tt, 27 C and
+1.8 V. Its cases drive photocurrents, and its expected counts come from the
+model's own capacitance, threshold, gain and dead time. The first result
+after a change must lie within 0.3% of the settled count plus one clock,
+and the hold-off cases also time the four ramps from their pulse edges. The
+command bench ``logic`` (``benches/logic.py``) runs it and the reset test
+and prints ``logic.failures`` and ``logic.unknown_outputs``.
+
+The model's block benches measure the gate steps that the first table was
+set without. Entering test mode puts -57 to -76 mV on ``in`` through the
+test pin's capacitance, and above k = 7 a change of k switches input
+units, so the gain jumps by a factor of two. The tau bench also shows that
+the time constant falls as about I^-0.8, not 1/I, so tau counted in ramps
+grows by 2^0.2 a code towards k = 12 and the halving of section 2 leaves
+only about three time constants at k = 6 to 9. With the first table the
+first result after entering test mode read 0.8 to 2.7% high at k = 6, 7
+and 9 (design note 18). Changes of mode and of input units now take a
+second table, ``HOLDOFF_LONG``, of ten time constants at the fast window
+edge with the slow corner's tau (0.241 s at 16 pA, 6.32 ms at 1.6 nA):
+
+====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====
+k = 0 1     2     3     4     5     6     7     8     9     10    11    12
+====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====
+979   610   353   204   118   69    40    23    14    8     5     3     2
+====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====
+
+All 34 cases pass in ``python3 benches/logic.py`` at commit 7d0ac59, and
+both reset cases show no unknown output bit. The cases are window edges at
+k = 0, 7 and 12, hold-off at k = 0, 1, 6, 7, 9 and 12, a step from k = 8 to
+9 at 21 nA, darkness at 0 and 10 pA, light after darkness at 16 and 39 pA,
+128 nA after darkness, overload at 200 nA, a light step during a
+conversion, ramps32 and test mode changed during conversions, test codes
+above 12, a stuck pulse, both chip inputs, random sequences with a fixed
+seed, power-up at 16 pA, k from 1 to 0 at 16 pA and leaving test mode at
+16 pA. The table below gives the first results of the settling cases.
+
+=========================  =====  =============  =====  =======
+Case                       N      first, s       count  error %
+=========================  =====  =============  =====  =======
+power-up 16 pA             32     6.24           3001   -0.002
+k 1 to 0 at 16 pA          32     4.73           3001   -0.002
+leave test mode at 16 pA   32     4.85           3001   -0.002
+hold-off at k = 0          4      1.59           256    -0.000
+hold-off at k = 6          4      0.081          256    0.000
+hold-off at k = 9          4      0.024          256    -0.000
+dark to 16 pA              32     2.65           3001   -0.002
+dark to 39 pA              32     1.29           1237   +0.008
+=========================  =====  =============  =====  =======
+
+In darkness only the units discharge the common gate, so the mirror goes on
+giving pulses for about 0.3 s at k = 0 before ``under`` is raised, and the
+darkness cases wait for that (design note 16).
+
