@@ -107,11 +107,14 @@ vhold    ramp   0  dc 0.25 ac 1
 .control
 set num_threads=1
 * Same numerics as the reading bench on the extracted array: a 1e15 ohm
-* shunt and up to 500 Newton iterations for each gmin step. The direct
-* Newton attempt is skipped, because it never converged here and its 500
-* iterations took most of the run.
+* shunt and up to 500 Newton iterations for each gmin step, at the first
+* point of a sweep (itl1) and at the later ones (itl2). At ff_hot, 0 C and
+* 1.98 V the default 50 of itl2 fell back to a transient operating point.
+* The direct Newton attempt is skipped, because it never converged here and
+* its 500 iterations took most of the run.
 option rshunt = 1e15
 option itl1 = 500
+option itl2 = 500
 option noopiter
 """)
 
@@ -321,7 +324,9 @@ def run(deck, folder, name):
         text = log.read()
     if status != 0:
         raise ParameterError(f"ngspice exited with {status} in {folder}/{name}.sp")
-    for marker in ("Error", "error:", "failed", "Timestep too small"):
+    # A failed operating point falls back to a transient one, which leaves
+    # the pA currents of the gate unsettled, so it voids the run too.
+    for marker in ("Error", "error:", "aborted", "Timestep too small", "Transient op started"):
         if marker in text:
             line = next(l for l in text.splitlines() if marker in l)
             raise ParameterError(f"{name}.sp: {line.strip()}")

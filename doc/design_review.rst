@@ -160,8 +160,7 @@ The second review worked three cases through the plan by reading alone.
 
 A second round read the plan's sections on the drawn array, the model and
 power-up once the first cut had landed. The plan was fixed, and the table
-below gives each finding with the run that covers it. The model's parts
-wait for the model and stay on the open list under ``review_runs``.
+below gives each finding with the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -208,8 +207,15 @@ wait for the model and stay on the open list under ``review_runs``.
        straps cross ``in`` under a vdd plane.
      - Extraction of the drawn array: 23.5 fF from ``in`` to every cascode
        line, group node and select together, at most 2.2 fF to one net
-       (layout run document, section 2). The eps0 transient and the
-       model's logic case wait for the model.
+       (layout run document, section 2). The model's parameter bench
+       steps k from 1 to 0 on the held mirror and reads ``in`` 15 us after
+       the edge: -1.88 mV at tt, -2.30 mV at ss_cold and -1.57 mV at
+       ff_hot (``signoff sim`` of the model bench at commit f0bc12a), a
+       gain step of 4 to 6%. That is about half the step that the fit of
+       the settling transient gives (10.5 to 12.2%), and the difference is
+       not traced; it stays on the open list under ``review_runs``. The
+       model's logic case (k from 1 to 0 at 16 pA) gives a first result
+       0.002% from the settled one (ranging run document, section 8).
    * - 15
      - Ramp leakage taken at one voltage misses a several-fold change
        within a ramp.
