@@ -106,16 +106,17 @@ vhold    ramp   0  dc 0.25 ac 1
 
 .control
 set num_threads=1
-* Same numerics as the reading bench on the extracted array: a 1e15 ohm
-* shunt and up to 500 Newton iterations for each gmin step, at the first
-* point of a sweep (itl1) and at the later ones (itl2). At ff_hot, 0 C and
-* 1.98 V the default 50 of itl2 fell back to a transient operating point.
-* The direct Newton attempt is skipped, because it never converged here and
-* its 500 iterations took most of the run.
+* A 1e15 ohm shunt and up to 500 Newton iterations for each gmin step, at
+* the first point of a sweep (itl1) and at the later ones (itl2). The direct
+* Newton attempt is skipped, because it never converged here.
+* KLU solves the sweeps. With Sparse 1.3 the gmin steps of the later points
+* failed at ff_hot, 0 C and 1.98 V and fell back to transient operating
+* points, which gave -44 pA for a 5 nA output, while KLU solved every point.
 option rshunt = 1e15
 option itl1 = 500
 option itl2 = 500
 option noopiter
+option klu
 """)
 
     # One sweep a code, which solves each point from the last. The
@@ -317,19 +318,24 @@ def run(deck, folder, name):
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(deck)
-    with open(os.path.join(folder, f"{name}.log"), "w") as log:
+    # Records are read from stdout alone, because ngspice's notes on stderr
+    # can land inside a buffered record line when both go to one file.
+    with open(os.path.join(folder, f"{name}.log"), "w") as log, \
+            open(os.path.join(folder, f"{name}.err"), "w") as notes:
         status = subprocess.call(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                                 stdout=log, stderr=subprocess.STDOUT)
+                                 stdout=log, stderr=notes)
     with open(os.path.join(folder, f"{name}.log")) as log:
         text = log.read()
+    with open(os.path.join(folder, f"{name}.err")) as notes:
+        messages = notes.read()
     if status != 0:
         raise ParameterError(f"ngspice exited with {status} in {folder}/{name}.sp")
     # A failed operating point falls back to a transient one, which leaves
     # the pA currents of the gate unsettled, so it voids the run too.
     for marker in ("Error", "error:", "aborted", "Timestep too small", "Transient op started"):
-        if marker in text:
-            line = next(l for l in text.splitlines() if marker in l)
-            raise ParameterError(f"{name}.sp: {line.strip()}")
+        for line in (text + "\n" + messages).splitlines():
+            if marker in line:
+                raise ParameterError(f"{name}.sp: {line.strip()}")
     records = {}
     for line in text.splitlines():
         match = re.fullmatch(rf"(\w+) (\d+) (\d+) ({NUMBER})\s*", line)

@@ -239,3 +239,28 @@ offset (0.522 V against 0.474 V on one sample). The threshold is now swept
 on the comparator of the transient, in a first run of the same instances
 with the one-shot's trigger held low, over 200 mV because the offset's
 sigma is about 15 mV, and the transient starts 50 mV below it.
+
+20. A parameter sweep fell back to a transient operating point
+--------------------------------------------------------------
+
+In the CI run of 7d0ac59, stopped before its end, the model_sweep run at
+ff_hot, 0 C and 1.98 V failed. Later points of the mirror's sweeps failed
+every gmin and source step and fell back to transient operating points, in
+which the pA currents of the gate have not settled. At code 1 two points of
+a 5 nA output read -44 and -36 pA. The parameter script had stopped the run
+on the word "failed" of a gmin warning, which is printed even where a later
+method succeeds.
+
+Three changes to the numerics were tried on that deck, under the sign-off
+command's ngspice settings. 500 Newton iterations at every point
+(``itl2``) still gave 11 transient operating points, 20 gmin steps
+(``gminsteps``) gave 12, and the direct Newton attempt put back gave 7. The
+solver was the cause. With KLU in place of Sparse 1.3 every point of the
+deck solved by gmin stepping, the deck ran in 45 s instead of about 2
+minutes, and at ff_hot, 27 C and 1.8 V its 117 sweep currents and 13
+capacitances matched the Sparse run to 4 digits. The ramp deck now uses KLU,
+the script voids a run on a transient operating point, an error or an
+aborted analysis, and no longer on a warning, and it reads records from
+stdout alone, because a note on stderr once landed inside a record line.
+``signoff sim signoff/alc.toml model_sweep --corner ff_hot --samples 0 --at
+vdd=1.98 --at temp=0`` then gave 0.754% (run s6).
