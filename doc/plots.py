@@ -73,19 +73,22 @@ def main(folder, title):
 
     # ─── Period ────────────────────────────────────────────────────────────
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=110)
-    rows = sorted((row for row in swept[worst] if row["ramps"] == 32), key=lambda row: row["current"])
-    axes.loglog([row["current"] for row in rows], [row["count"] / 32.0 for row in rows],
-                marker=".", markersize=3, linewidth=0.8)
+    # Rising and falling sweeps meet different codes where ranges overlap,
+    # so each code is drawn as its own set of points.
+    rows = [row for row in swept[worst] if row["ramps"] == 32]
+    for code in sorted({row["code"] for row in rows}):
+        chosen = sorted((row for row in rows if row["code"] == code), key=lambda row: row["current"])
+        axes.loglog([row["current"] for row in chosen], [row["count"] / 32.0 for row in chosen],
+                    marker=".", markersize=3, linestyle="none")
+        middle = chosen[len(chosen) // 2]
+        axes.annotate(f"{code}", (middle["current"], 150.0), fontsize=6, ha="center")
     for bound in (32.0, 128.0):
         axes.axhline(bound, color="black", linewidth=0.8, linestyle="--")
-    for row in rows[::12]:
-        axes.annotate(f"k = {row['code']}", (row["current"], row["count"] / 32.0),
-                      fontsize=6, textcoords="offset points", xytext=(0, 6))
     axes.set_xlabel("photocurrent (A)")
     axes.set_ylabel("ramp period (clocks of 32.768 kHz)")
     axes.set_ylim(20, 200)
     axes.grid(True, which="both", linewidth=0.3)
-    axes.set_title(f"Period at the range chosen, {label(worst)}, {title}", fontsize=8)
+    axes.set_title(f"Period at the range chosen (k above), N = 32, {label(worst)}, {title}", fontsize=8)
     figure.tight_layout()
     figure.savefig(PERIOD_PNG)
     print(f"{ERROR_PNG} and {PERIOD_PNG} from {len(swept)} runs under {folder}")

@@ -63,10 +63,13 @@ module convert;
   // The gate starts from its power-up value, so at low currents the first
   // result comes seconds after reset, as on silicon.
   real ideal;
+  int  results;
+  int  seen = 0;
 
   initial begin
     if (!$value$plusargs("current=%f", pd)) pd = 0.9e-9;
     if (!$value$plusargs("ramps32=%d", ramps32)) ramps32 = 1'b0;
+    if (!$value$plusargs("results=%d", results)) results = 1;
     #(4.0 * HALF_PERIOD);
     rst_n = 1'b1;
     #(LIMIT_S * 1.0e9);
@@ -81,7 +84,8 @@ module convert;
                pd, code, count, n32, under, over, $realtime * 1.0e-6);
       $display("count against C Vref / (2^(7-k) I) with 10 pF and 0.5 V: %+.2f %%",
                (count / ideal - 1.0) * 100.0);
-      $finish;
+      seen = seen + 1;
+      if (seen == results) $finish;
     end
   end
 
