@@ -60,14 +60,14 @@ def ramp_deck(header, netlist, vdd, temp):
 * ─── Supply and selects ───────────────────────────────────────────────────
 vsupply  vdd   0  {vdd:g}
 vtm      dtma  0  0
-vtmstep  dtm   dtma pwl(0 0 50u 0 50.02u {vdd:g} 70u {vdd:g} 70.02u 0)
+vtmstep  dtm   dtma pwl(0 0 2.01m 0 2.01002m {vdd:g} 3.01m {vdd:g} 3.01002m 0)
 rtm      dtm   tm  2k"""]
     for group in range(5):
         lines.append(f"vsi{group} dsi{group} 0 0\nrsi{group} dsi{group} seli{group} 2k")
     for group in range(7):
         if group == 6:
             lines.append("vso6 dso6a 0 0\n"
-                         f"vstep6 dso6 dso6a pwl(0 0 10u 0 10.02u {vdd:g} 30u {vdd:g} 30.02u 0)")
+                         f"vstep6 dso6 dso6a pwl(0 0 10u 0 10.02u {vdd:g} 1.01m {vdd:g} 1.01002m 0)")
         else:
             lines.append(f"vso{group} dso{group} 0 0")
         lines.append(f"rso{group} dso{group} selo{group} 2k")
@@ -156,15 +156,24 @@ echo "gate {index} 1 $&c_in"
 destroy all""")
 
     # gate steps at a select edge and at the mode edges
-    stop = 90e-6
+    edges = (10e-6, 1.01e-3, 2.01e-3, 3.01e-3)
+    stop = edges[-1] + 1.01e-3
+    reads = [(edge - 0.1e-6, edge + 0.99e-3) for edge in edges]
+    measures = "\n".join(f"meas tran v{2 * index + side + 1} find v(in) at={time:.7g}"
+                          for index, pair in enumerate(reads) for side, time in enumerate(pair))
     lines.append(f"""* ─── Gate steps ──────────────────────────────────────────────────────────
-* k = 1 at the start, k = 0 from 10 to 30 us, test mode from 50 to 70 us.
-* The test pin is left open and forced, as the tester does.
+* k = 1 at the start, k = 0 from 10 us to 1.01 ms, test mode from 2.01 to
+* 3.01 ms. The test pin is left open and forced, as the tester does.
+* Selecting a group pulls its cascode gate line from vdd to vcas, and the
+* charge it brings lifts vcas by about 0.18 V, which the bias cell takes
+* some 300 us to remove. The gate goes on falling meanwhile, to about twice
+* its step at 15 us, so each edge is read 990 us after it. At 16 pA the
+* gate itself recovers by less than 0.5% of its step in that time.
 {alter_selects(1, vdd)}
 alter iphoto dc = {STEP_CURRENT:.6g}
 alter itester dc = {STEP_CURRENT:.6g}
 alter rtie = 1e18
-tran 20n {stop:g} 0 100n
+tran 20n {stop:g} 0 2u
 let v1 = -1
 let v2 = -1
 let v3 = -1
@@ -173,14 +182,7 @@ let v5 = -1
 let v6 = -1
 let v7 = -1
 let v8 = -1
-meas tran v1 find v(in) at=9.9u
-meas tran v2 find v(in) at=25u
-meas tran v3 find v(in) at=29.9u
-meas tran v4 find v(in) at=45u
-meas tran v5 find v(in) at=49.9u
-meas tran v6 find v(in) at=65u
-meas tran v7 find v(in) at=69.9u
-meas tran v8 find v(in) at=85u
+{measures}
 echo "step 0 0 $&v1"
 echo "step 0 1 $&v2"
 echo "step 1 0 $&v3"

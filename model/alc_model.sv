@@ -62,10 +62,10 @@ module alc_model (
     i_high        = 1.6e-9;
     nut_low       = 0.0367;
     nut_high      = 0.0576;
-    step_on       = -29.4e-6;
-    step_off      = -0.3e-6;
-    step_mode_in  = -65.0e-3;
-    step_mode_out = 3.57e-3;
+    step_on       = -56.9e-6;
+    step_off      = 53.4e-6;
+    step_mode_in  = -57.6e-3;
+    step_mode_out = 1.51e-3;
     gate_start    = 0.51;
   endtask
 

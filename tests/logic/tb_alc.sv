@@ -488,6 +488,16 @@ module tb_alc;
     return discharge_clocks() + WALK + unders * TIMEOUT;
   endfunction
 
+  // Below the range the walk down to k = 0 leaves the gate 127 unit steps
+  // low, and the raised gain can hold the period inside the window until
+  // the gate has recovered. The budget runs until the gain is within 0.1%.
+  function automatic int recovery_clocks(input real amps);
+    real excess;
+    excess = $exp(-127.0 * model.step_on / model.slope_voltage(amps)) - 1.0;
+    if (excess < 1.0e-3) return 0;
+    return int'(MARGIN * model.time_constant(amps) * $ln(excess / 1.0e-3) / TCLK_S);
+  endfunction
+
   // the next result, taken against the settled count at a given light
   task automatic accuracy_check(input string what, input real amps);
     real ideal, error;
@@ -848,7 +858,7 @@ module tb_alc;
     if (n_normal != 0 || n_over != 0) fail("result in darkness");
 
     begin_scenario("darkness 10 pA", 10.0e-12, 0.0);
-    wait_results(0, 4, 0, WALK + 4 * TIMEOUT, "10 pA");
+    wait_results(0, 4, 0, WALK + recovery_clocks(10.0e-12) + 4 * TIMEOUT, "10 pA");
     if (model.k != 0) fail($sformatf("k = %0d at 10 pA", model.k));
     if (n_normal != 0 || n_over != 0) fail("result at 10 pA");
 
