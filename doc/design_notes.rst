@@ -264,3 +264,19 @@ aborted analysis, and no longer on a warning, and it reads records from
 stdout alone, because a note on stderr once landed inside a record line.
 ``signoff sim signoff/alc.toml model_sweep --corner ff_hot --samples 0 --at
 vdd=1.98 --at temp=0`` then gave 0.754% (run s6).
+
+21. The model's gate step was read before the cascode line had settled
+-----------------------------------------------------------------------
+
+The model's parameter bench read the common gate 15 us after each select
+edge and gave about half the gain step of the settling transient. Selecting
+a group pulls its cascode gate line from vdd to ``vcas``, whose charge lifts
+``vcas`` by 0.18 V, and the bias cell takes about 300 us to pull it back,
+while the gate goes on falling (ranging run document, section 7.2). The
+bench now reads each edge 990 us after it, which gives +10.4% at tt for
+k = 1 to 0 against +10.7 to +11.8% from the transient. With the larger steps
+in the model, the logic bench's case at 10 pA, below the range, no longer
+saw its four ``under`` results within the walk down and four timeouts,
+because the walk leaves the gain 22% high and the period inside the window
+until the gate recovers. The case now allows the model's recovery time on
+top. The design was not changed.

@@ -208,12 +208,13 @@ below gives each finding with the run that covers it.
      - Extraction of the drawn array: 23.5 fF from ``in`` to every cascode
        line, group node and select together, at most 2.2 fF to one net
        (layout run document, section 2). The model's parameter bench
-       steps k from 1 to 0 on the held mirror and reads ``in`` 15 us after
-       the edge: -1.88 mV at tt, -2.30 mV at ss_cold and -1.57 mV at
-       ff_hot (``signoff sim`` of the model bench at commit f0bc12a), a
-       gain step of 4 to 6%. That is about half the step that the fit of
-       the settling transient gives (10.5 to 12.2%), and the difference is
-       not traced; it stays on the open list under ``review_runs``. The
+       steps k from 1 to 0 on the held mirror. Read 15 us after the edge,
+       the gate step gave 4 to 6% of gain, about half the step of the
+       settling transient's fit (10.5 to 12.2%). The rest comes from
+       ``vcas``, which the group's cascode gate line lifts by 0.18 V and
+       the bias cell pulls back within about 300 us. Read 990 us after
+       the edge, the step is -3.64 mV at tt, +10.4% of gain (run m4,
+       ranging run document, section 7.2). The
        model's logic case (k from 1 to 0 at 16 pA) gives a first result
        0.002% from the settled one (ranging run document, section 8).
    * - 15

@@ -363,7 +363,38 @@ ff_hot   107.2    277.2    168.4       6.29
   whose second interval starts only 150 ms, 0.6 to 0.7 time constants,
   after the first change, was not traced.
 
-7.2 Hold-off table
+7.2 Gate step at a select edge
+  The model's parameter bench first read ``in`` 15 us after the held
+  mirror stepped from k = 1 to 0, and gave a gain step of 4 to 6%, about
+  half the step of 10.5 to 12.2% that the settling transient's fit gives.
+  A 5 ms copy of that transient at ff, 27 C and 1.8 V (the trim conditions
+  of the model_sweep run s6) traced the difference. Selecting the 64-unit
+  group pulls its cascode gate line ``co6`` from vdd to ``vcas``, and the
+  charge on the line lifts ``vcas`` from 0.906 V to 1.083 V. The bias cell
+  then pulls ``vcas`` back with a time constant of about 100 us, and it is
+  settled after 1 ms. Meanwhile ``in`` goes on falling, as given below.
+
+  ==========  =========  ==========  ==========
+  After edge  v(in) V    step mV     v(vcas) V
+  ==========  =========  ==========  ==========
+  before      1.14116    0           0.9057
+  2 us        1.13999    -1.17       1.0827
+  5 us        1.13956    -1.60       1.0805
+  40 us       1.13889    -2.27       1.0534
+  290 us      1.13754    -3.62       0.9277
+  990 us      1.13753    -3.63       0.9057
+  4.99 ms     1.13760    -3.56       0.9057
+  ==========  =========  ==========  ==========
+
+  The parameter bench now reads each edge 990 us after it. At tt
+  (``signoff sim signoff/alc.toml model --corner tt``, run m4 at commit
+  b01bc37) the step is -3.64 mV for the 64 units, a gain step of +10.4%
+  against +10.7 and +11.8% from the two fits of the settling transient at
+  tt. Stepping back gives +3.42 mV, a gain step of -8.9% against -4.4 and
+  -6.4% from those fits, and entering and leaving test mode give -57.6 and
+  +1.51 mV.
+
+7.3 Hold-off table
   Section 2 sets the hold-off table from 119.8 ramps at k = 0. On the
   schematic the ``.ac`` time constant at ff_hot, 261.3 ms, is 114.0 ramps
   of the settled period of the ff_hot transient (75.13 clocks). On the
@@ -401,7 +432,7 @@ k = 0 1     2     3     4     5     6     7     8     9     10    11    12
 979   610   353   204   118   69    40    23    14    8     5     3     2
 ====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====
 
-All 34 cases pass in ``python3 benches/logic.py`` at commit 7d0ac59, and
+All 34 cases pass in ``python3 benches/logic.py`` at commit b01bc37, and
 both reset cases show no unknown output bit. The cases are window edges at
 k = 0, 7 and 12, hold-off at k = 0, 1, 6, 7, 9 and 12, a step from k = 8 to
 9 at 21 nA, darkness at 0 and 10 pA, light after darkness at 16 and 39 pA,
@@ -414,17 +445,23 @@ seed, power-up at 16 pA, k from 1 to 0 at 16 pA and leaving test mode at
 =========================  =====  =============  =====  =======
 Case                       N      first, s       count  error %
 =========================  =====  =============  =====  =======
-power-up 16 pA             32     6.24           3001   -0.002
-k 1 to 0 at 16 pA          32     4.73           3001   -0.002
-leave test mode at 16 pA   32     4.85           3001   -0.002
-hold-off at k = 0          4      1.59           256    -0.000
-hold-off at k = 6          4      0.081          256    0.000
+power-up 16 pA             32     6.21           3001   -0.002
+k 1 to 0 at 16 pA          32     4.70           3001   -0.002
+leave test mode at 16 pA   32     4.86           3001   -0.002
+hold-off at k = 0          4      1.61           256    -0.000
+hold-off at k = 6          4      0.082          256    0.000
 hold-off at k = 9          4      0.024          256    -0.000
 dark to 16 pA              32     2.65           3001   -0.002
-dark to 39 pA              32     1.29           1237   +0.008
+dark to 39 pA              32     1.28           1238   +0.088
 =========================  =====  =============  =====  =======
 
 In darkness only the units discharge the common gate, so the mirror goes on
 giving pulses for about 0.3 s at k = 0 before ``under`` is raised, and the
 darkness cases wait for that (design note 16).
+
+At 10 pA, below the range, the walk from k = 7 down to k = 0 leaves the
+gate 127 unit steps low, 7.2 mV at tt, so the gain reads about 22% high
+and the period stays inside the window until the gate has recovered. The
+hold-off at k = 0 keeps any result back meanwhile, and the case waits for
+the recovery before it counts its four ``under`` results (design note 21).
 
