@@ -117,13 +117,16 @@ def average_between(time, value, start, stop):
 
 
 # ─── Figures ───────────────────────────────────────────────────────────────
-def reading_error_pct(trim_current, trim_period, current, period):
-    """Error of the reading G / T against the true current, G = I_trim * T_trim."""
+def reading_error_pct(trim_current, trim_period, current, period, dead=0.0):
+    """Error of the reading G / (T - dead) against the true current,
+    G = I_trim * (T_trim - dead)."""
     for name, number in (("trim current", trim_current), ("trim period", trim_period),
                          ("current", current), ("period", period)):
         if not number > 0:
             raise MeasureError(f"{name} must be positive, got {number}")
-    return 100.0 * (trim_current * trim_period / period / current - 1.0)
+    if not 0.0 <= dead < min(trim_period, period):
+        raise MeasureError(f"dead time {dead} outside 0 to the shorter period")
+    return 100.0 * (trim_current * (trim_period - dead) / (period - dead) / current - 1.0)
 
 
 def linearity_pct(period_low, period_high, ratio=2.0):

@@ -8,7 +8,9 @@ import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import measure  # noqa: E402
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tester"))
+import firmware  # noqa: E402
+import measure   # noqa: E402
 
 LOGIC_LEVEL = 0.9
 
@@ -48,7 +50,7 @@ def reading(folder):
         period, photo, _ = record(path)
         if code not in trims:
             raise measure.MeasureError(f"no trim for code {code}")
-        error = measure.reading_error_pct(*trims[code], photo, period)
+        error = measure.reading_error_pct(*trims[code], photo, period, firmware.DEAD_S)
         show(f"error_pct_{code}_{end}", error)
         errors.append(error)
 

@@ -7,7 +7,8 @@ from dataclasses import dataclass
 from cocotb.triggers import ClockCycles, FallingEdge, First, RisingEdge, Timer
 from cocotb.simtime import get_sim_time
 
-CLOCK_HZ = 32768.0
+from firmware import CLOCK_HZ, DEAD_CLOCKS
+
 CODES = 13
 RESET_CODE = 7
 
@@ -54,19 +55,19 @@ def settle_time(current):
 
 
 def gain_word(current, count, ramps):
-    """G[k] = I_force[k] * count / N, in ampere clocks."""
+    """G[k] = I_force[k] * (count / N - D), in ampere clocks (firmware.py)."""
     if count <= 0:
         raise TesterError(f"no count to trim on ({count})")
-    return current * count / ramps
+    return current * (count / ramps - DEAD_CLOCKS)
 
 
 def reading(words, code, count, ramps):
-    """Firmware reading I = G[k] * N / count, in ampere."""
+    """Firmware reading I = G[k] / (count / N - D), in ampere (firmware.py)."""
     if count <= 0:
         raise TesterError(f"no count to read ({count})")
     if not 0 <= code < len(words):
         raise TesterError(f"code {code} has no gain word")
-    return words[code] * ramps / count
+    return words[code] / (count / ramps - DEAD_CLOCKS)
 
 
 # ─── Results ───────────────────────────────────────────────────────────────

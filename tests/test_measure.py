@@ -127,6 +127,15 @@ def test_reading_error_sign_and_size():
     assert measure.reading_error_pct(1.6e-9, 1.0e-3, 0.8e-9, 1.0e-3) == pytest.approx(100.0)
 
 
+def test_reading_error_takes_the_dead_time_off():
+    # 1 ms ramps of which 10 us is dead time: at half the current the ramp
+    # lasts 1.99 ms, which reads right only once the dead time is taken off
+    assert measure.reading_error_pct(1.6e-9, 1.0e-3, 0.8e-9, 1.99e-3, 10e-6) == pytest.approx(0.0)
+    assert measure.reading_error_pct(1.6e-9, 1.0e-3, 0.8e-9, 1.99e-3) == pytest.approx(0.503, abs=0.001)
+    with pytest.raises(measure.MeasureError):
+        measure.reading_error_pct(1.6e-9, 1.0e-3, 0.8e-9, 1.99e-3, 1.0e-3)
+
+
 def test_reading_error_refuses_zero():
     with pytest.raises(measure.MeasureError):
         measure.reading_error_pct(1.6e-9, 0.0, 1.6e-9, 1e-3)

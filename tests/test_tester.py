@@ -56,11 +56,11 @@ def dead_time(slope):
 
 
 def ideal_word(code):
-    """I_force * period * f_clk, with the period of the model's equations."""
+    """I_force * (period * f_clk - D), with the period of the model's equations."""
     current = procedure.force_current(code)
     ramp_current = copy_gain(code) * (current - LEAK_IN) + LEAK_RAMP
     period = CAP * (VTH - VRES) / ramp_current + dead_time(ramp_current / CAP)
-    return current * period * procedure.CLOCK_HZ
+    return current * (period * procedure.CLOCK_HZ - procedure.DEAD_CLOCKS)
 
 
 # ─── Simulation ────────────────────────────────────────────────────────────
@@ -121,7 +121,9 @@ def test_force_leak_moves_the_k0_word_within_its_limit(results):
 def test_reading_inverts_the_gain_word():
     word = procedure.gain_word(3e-9, 1913, 32)
     assert procedure.reading([word], 0, 1913, 32) == pytest.approx(3e-9)
-    assert procedure.reading([word], 0, 2 * 1913, 32) == pytest.approx(1.5e-9)
+    # twice the ramp time over the dead time reads half the current
+    dead = procedure.DEAD_CLOCKS
+    assert procedure.reading([word], 0, 2 * 1913 - 32 * dead, 32) == pytest.approx(1.5e-9)
 
 
 def test_reading_refuses_an_empty_count():
