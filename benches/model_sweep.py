@@ -63,12 +63,23 @@ def extracted(folder):
 
 
 # ─── Figures ───────────────────────────────────────────────────────────────
+# A reading flagged under or over inside 16 pA to 128 nA gives the firmware
+# no current, only "below 16 pA" or "above 128 nA". It counts as a lost
+# reading, an error of 100%, so that the row fails with a figure.
+LOST_PCT = 100.0
+
+
 def errors(words, records):
     rows = []
     for record in records:
         if record["flag"]:
-            raise SweepError(f"{record['flag']} at {record['current']:.4g} A, "
-                             f"N = {record['ramps']}")
+            if not LOW <= record["current"] <= HIGH:
+                raise SweepError(f"{record['flag']} at {record['current']:.4g} A, "
+                                 f"outside the sweep's range")
+            print(f"lost reading: {record['flag']} at {record['current']:.4e} A, "
+                  f"N = {record['ramps']}, counted as {LOST_PCT:g}%")
+            rows.append((-LOST_PCT if record["flag"] == "under" else LOST_PCT, record))
+            continue
         value = procedure.reading(words, record["code"], record["count"], record["ramps"])
         rows.append((100.0 * (value / record["current"] - 1.0), record))
     return rows

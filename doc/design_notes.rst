@@ -280,3 +280,23 @@ saw its four ``under`` results within the walk down and four timeouts,
 because the walk leaves the gain 22% high and the period inside the window
 until the gate recovers. The case now allows the model's recovery time on
 top. The design was not changed.
+
+22. A lost reading left the planted test-switch fault uncaught
+--------------------------------------------------------------
+
+In the CI run of commit c6646ee the planted fault that wires the inner test
+switch straight to the test pin was not caught. Its leakage from ``in`` at
+ss_cold, 70 C and 1.98 V turned the 16 pA reading into an ``under`` result,
+the model sweep stopped on it with no figure, and a run with no figure is an
+error, not a failed row. The sweep now counts a reading flagged ``under`` or
+``over`` inside 16 pA to 128 nA as lost, an error of 100%, prints it, and
+goes on; a flag outside that range still stops it. The design was not
+changed.
+
+23. The firmware formula held the dead time at the trim current only
+--------------------------------------------------------------------
+
+The reading G[k] N / count read up to 0.59% low at the fast edge of the
+window on the model, which with the quantisation at N = 4 missed the 1%
+stretch row at one corner point. The firmware now takes the typical dead
+time of 6.4 us off each ramp (reading run document, section 8).

@@ -141,10 +141,18 @@ def test_trim_without_pulses_fails(tmp_path):
         sessions.simulate(tmp_path, ["trim"], {"trim": {"conversions": 1}}, params)
 
 
-def test_sweep_refuses_a_flagged_reading():
-    record = {"current": 16e-12, "code": 0, "count": 0, "ramps": 4, "flag": "under"}
+def test_sweep_refuses_a_flagged_reading_outside_its_range():
+    record = {"current": 10e-12, "code": 0, "count": 0, "ramps": 4, "flag": "under"}
     with pytest.raises(model_sweep.SweepError):
         model_sweep.errors([1e-9] * procedure.CODES, [record])
+
+
+def test_sweep_counts_a_flagged_reading_as_lost():
+    under = {"current": 16e-12, "code": 0, "count": 0, "ramps": 4, "flag": "under"}
+    over = {"current": 128e-9, "code": 12, "count": 100, "ramps": 4, "flag": "over"}
+    rows = model_sweep.errors([1e-9] * procedure.CODES, [under, over])
+    assert [row[0] for row in rows] == [-100.0, 100.0]
+    assert abs(model_sweep.worst(rows, 4)[0]) == 100.0
 
 
 def test_sweep_needs_both_ramp_counts():
