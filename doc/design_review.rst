@@ -61,9 +61,13 @@ reset and ranging run documents and in the design notes.
      - The budget is a linear sum held to 1.2%.
      - Reading rows at every corner. Run: 0.27% at most at all 12 points
        on the schematic array. On the extraction, in the CI run of
-       32b151d, 0.20 to 0.32% at all 12 points, and 0.30 to 0.94% over
-       five mismatch samples at tt (reading run document, section 7).
-       Met.
+       c6646ee, 0.20 to 0.32% at all 12 points, and 0.30 to 0.94% over
+       five mismatch samples at tt (reading run document, section 7). On
+       the model, from 16 pA to 128 nA at N = 4 and 32 in the same run,
+       0.65 to 1.07% at the 12 points and 0.61 to 1.32% over the five
+       samples, with up to 0.78% of it from the count at N = 4. Met; the
+       model's 1% stretch row was missed at one point, and the firmware
+       formula now takes the dead time off (section 4, R6).
    * - 5
      - A first stage with a gain of 200 to 350 clamps before the crossing
        and needs 8 to 14 us to slew back at ss_cold.
@@ -78,7 +82,9 @@ reset and ranging run documents and in the design notes.
      - serious
      - Timeout of 128 clocks.
      - 16 pA, k = 0 period at ss_cold over 30 samples. Run: at most 100.0
-       clocks. The model_sweep part waits for the model.
+       clocks. The model sweep of the CI run of c6646ee reads 16 pA on
+       k = 0 at all 32 corner and sample points, with at most 104.0 clocks
+       a ramp (ss_cold, 70 C, 1.62 V), and no reading timed out.
    * - 7
      - Chip inputs of 1.6 nA and 12 nA sit on window edges, and a 12 ms
        run ends before the first valid result.
@@ -96,7 +102,9 @@ reset and ranging run documents and in the design notes.
      - Settling transient from k = 1 to 0 and back at tt, ss_cold and
        ff_hot. Run: gain step of 10.5 to 12.2%, time constant of 75 to 120
        ramps at k = 0, so H(0) is 828 ramps. Logic case leaving test mode
-       passes. The model case waits for the model.
+       passes. The model case (k from 1 to 0 at 16 pA) gives a first result
+       0.002% from the settled one (ranging run document, section 8), and
+       the logic bench of the CI run of c6646ee printed no failure.
    * - 9
      - Changing ramps32 or test mode during a conversion gives a count of
        the wrong N.
@@ -180,15 +188,20 @@ below gives each finding with the run that covers it.
      - tau bench at three corners: 223 to 261 ms at 16 pA on the
        schematic, 231 to 277 ms on the extraction. The 1-to-0 transient
        agrees within 1.2% at every corner. Stepping back it agrees at
-       ss_cold and differs by +42% (tt) and -20% (ff_hot), not traced
-       (ranging run document, section 7).
+       ss_cold and differs by +42% (tt) and -20% (ff_hot). With the step
+       back 600 ms after the first change, tt gives 261.1 ms against
+       245.9 ms from the ``.ac`` on the extraction (+6.2%); the rest and
+       the other corners are not traced (ranging run document,
+       section 7.1).
    * - 12
      - With the charge tolerance the CPU table does not close.
      - serious
      - Codes stepped by ``alterparam`` in the model's deck, delay and reset
        time without the array, table rebuilt from measured rates.
-     - Section 5 gives the rates of this delivery's CI run. The model's
-       decks wait for the model.
+     - Section 5 gives the rates of the CI run of c6646ee. The model's
+       parameter decks step the codes by ``alterparam`` and time the
+       comparator and reset without the array. CI still runs over the
+       aim of 30 minutes, an open item.
    * - 13
      - Depending on the photodiode capacitance, ``in`` comes up high or
        low, so a fixed power-up criterion can fail a sound core.
@@ -213,9 +226,9 @@ below gives each finding with the run that covers it.
        settling transient's fit (10.5 to 12.2%). The rest comes from
        ``vcas``, which the group's cascode gate line lifts by 0.18 V and
        the bias cell pulls back within about 300 us. Read 990 us after
-       the edge, the step is -3.64 mV at tt, +10.4% of gain (run m4,
-       ranging run document, section 7.2). The
-       model's logic case (k from 1 to 0 at 16 pA) gives a first result
+       the edge, the step is -3.64 mV at tt, +10.4% of gain (run m5 at
+       commit b01bc37, ranging run document, section 7.2). The model's
+       logic case (k from 1 to 0 at 16 pA) gives a first result
        0.002% from the settled one (ranging run document, section 8).
    * - 15
      - Ramp leakage taken at one voltage misses a several-fold change
@@ -291,38 +304,60 @@ table below gives each repair with the run or test that shows it.
      - moderate
      - Section 3.
      - As section 3 gives.
+   * - R6
+     - The plan's firmware formula, I = G[k] N / count, holds the dead
+       time of each ramp right at the trim current only. On the model it
+       read up to 0.59% low at the fast edge of the window at N = 32, and
+       with the quantisation at N = 4 it missed the 1% stretch row at
+       ss_cold, 70 C and 1.98 V (1.071%, CI run of c6646ee).
+     - moderate
+     - The firmware takes a typical dead time D = 0.2097 clocks (6.4 us)
+       off each ramp: I = G[k] / (count / N - D), with
+       G[k] = I_force[k] (count[k] / N - D). The tester still derives 13
+       gain words. Two other trim currents were tried first and missed
+       (reading run document, section 8).
+     - On the CI run's records: the model's worst error 0.777% at the 12
+       corner points (0.244% at N = 32), the transistors' 0.202%
+       (reading run document, section 8). Met, stretch row included.
 
 5. CPU time of CI
 -----------------
 
 The table below rebuilds the plan's CPU budget from the CI run of commit
-32b151d on 8 cores, as the bench time summary of ``.ci/run`` printed it.
-A run's time runs from the writing of its deck to the last write of its
-log, so queueing is left out. The chip bench's time is that of its two
-ngspice runs, which run side by side. The summary leaves out the leakage
-bench, a command bench whose runs it does not time.
+c6646ee on 8 cores, as the bench time summary of ``.ci/run`` printed it,
+beside the figures of the CI run of 32b151d. A run's time runs from the
+writing of its deck to the last write of its log, so queueing is left out.
+The chip bench's time is that of its two ngspice runs, which run side by
+side. The summary leaves out the command benches (model_sweep, model,
+logic, flow and leakage), whose runs it does not time.
 
-=========  ====  ===========  ==================
-Bench      Runs  CPU minutes  Plan's CPU minutes
-=========  ====  ===========  ==================
-reading    32    143.4        120
-chip       6     89.0         40
-powerup    3     50.4
-ratio      390   16.0         20
-noise      3     6.3
-testmode   3     5.2
-reset      1     3.6
-supply     12    1.5
-power      1     1.3
-linearity  1     1.1
-=========  ====  ===========  ==================
+=========  ====  ===========  ===========  ==================
+Bench      Runs  CPU minutes  CPU minutes  Plan's CPU minutes
+                 c6646ee      32b151d
+=========  ====  ===========  ===========  ==================
+reading    32    131.7        143.4        120
+chip       6     132.3        89.0         40
+powerup    3     61.5         50.4
+ratio      390   15.0         16.0         20
+noise      3     6.3          6.3
+testmode   3     3.1          5.2
+reset      1     2.6          3.6
+supply     12    1.7          1.5
+power      1     0.8          1.3
+linearity  1     1.1          1.1
+=========  ====  ===========  ===========  ==================
 
-The spec check of the ALC configuration took 2648 s of wall time, the
-whole ``signoff run`` of it 2798 s with its planted fault (150 s), and the
-whole of ``.ci/run`` about 48 minutes from the clone to the last line,
-against the aim of 30 and the limit of 120. The charge tolerance, the
-extraction and the longer reading records raised the reading and chip
-benches by factors of 2.5 over the first cut's rates, and the power-up
-bench is new. The model_sweep, model, logic and flow benches are not
-built yet, and the plan gives them about 70 CPU minutes, which would
-bring the run to about 57 minutes on 8 cores.
+In the CI run of c6646ee the spec check of the ALC configuration took
+3687 s of wall time, its three planted faults 1395 s, the whole ``signoff
+run`` of it 5083 s, and the whole of ``.ci/run`` 86 minutes from the clone
+to the last line, against the aim of 30 and the limit of 120. A settling
+transient of 50 minutes of one core ran beside it outside CI. The model
+sweep's 32 runs took about 3.5 minutes each, most of it the two
+extractions of the model's parameters (trim and run conditions), and the
+chip bench's runs took about 22 minutes each against about 15; why they
+rose was not traced. Two changes were tried for the time. KLU in
+the model's mirror sweeps took the ramp deck from about 2 minutes to 45 s
+and is adopted (design note 20). KLU in the reading bench, on a copy of
+the tree at commit b01bc37, ran tt, 70 C, 1.98 V in 4.5 minutes against
+5.6 with Sparse 1.3, with 0.2893% against 0.2897%, only 20% faster, and
+was not adopted. CI's time stays an open item.

@@ -363,6 +363,21 @@ ff_hot   107.2    277.2    168.4       6.29
   whose second interval starts only 150 ms, 0.6 to 0.7 time constants,
   after the first change, was not traced.
 
+  A copy of the settling bench with the step back 600 ms after the first
+  change (``t_up`` 601 ms, ``t_stop`` 1201 ms, on a copy of the tree at
+  commit c6646ee; ``signoff sim benches/settling.toml settling --corner
+  tt`` with ``patience = 4``, on the extracted array) ran at tt only. It
+  gave +10.57% and 240.4 ms from 1 to 0, and -8.32% and 261.1 ms from 0 to
+  1, with no split pulse. The ``.ac`` figures on the extraction at tt are
+  239.8 ms at k = 0 (the table above) and 245.9 ms at k = 1 (``signoff sim
+  signoff/alc.toml tau --corner tt --at code=1``). With 2.5 time constants
+  between the changes, the 0-to-1 figure is 6.2% above the ``.ac`` figure,
+  where it was 42% above with 150 ms, so most of the tt difference came
+  from fitting the step back while the gate still moved from the first
+  change. The remaining 6.2% was not traced, and ss_cold and ff_hot were
+  not run with the longer interval; the run lasts about 50 minutes of one
+  core a corner.
+
 7.2 Gate step at a select edge
   The model's parameter bench first read ``in`` 15 us after the held
   mirror stepped from k = 1 to 0, and gave a gain step of 4 to 6%, about
@@ -387,7 +402,7 @@ ff_hot   107.2    277.2    168.4       6.29
   ==========  =========  ==========  ==========
 
   The parameter bench now reads each edge 990 us after it. At tt
-  (``signoff sim signoff/alc.toml model --corner tt``, run m4 at commit
+  (``signoff sim signoff/alc.toml model --corner tt``, run m5 at commit
   b01bc37) the step is -3.64 mV for the 64 units, a gain step of +10.4%
   against +10.7 and +11.8% from the two fits of the settling transient at
   tt. Stepping back gives +3.42 mV, a gain step of -8.9% against -4.4 and
@@ -424,13 +439,14 @@ only about three time constants at k = 6 to 9. With the first table the
 first result after entering test mode read 0.8 to 2.7% high at k = 6, 7
 and 9 (design note 18). Changes of mode and of input units now take a
 second table, ``HOLDOFF_LONG``, of ten time constants at the fast window
-edge with the slow corner's tau (0.241 s at 16 pA, 6.32 ms at 1.6 nA):
+edge with the slow corner's tau (0.241 s at 16 pA, 6.32 ms at 1.6 nA).
+The table below gives it in ramps for each k.
 
-====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====
-k = 0 1     2     3     4     5     6     7     8     9     10    11    12
-====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====
-979   610   353   204   118   69    40    23    14    8     5     3     2
-====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====
+=====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====
+k      0     1     2     3     4     5     6     7     8     9     10    11    12
+=====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====
+H(k)   979   610   353   204   118   69    40    23    14    8     5     3     2
+=====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====
 
 All 34 cases pass in ``python3 benches/logic.py`` at commit b01bc37, and
 both reset cases show no unknown output bit. The cases are window edges at

@@ -336,3 +336,62 @@ corner points met the row, at 0.20 to 0.32% (0.32% at ff_hot, 70 C and
 1.98 V), so the stretch row of 1% was met too, and the five mismatch
 samples at tt gave 0.30 to 0.94% (0.94% for sample 3 at 70 C and
 1.98 V). The reading row is off the open list.
+
+8. Model sweep against the 1% stretch row
+-----------------------------------------
+
+In the CI run of commit c6646ee the model sweep (tester trim at 27 C and
+1.8 V, then readings from 16 pA to 128 nA at N = 4 and 32, firmware
+formula I = G[k] * N / count) met the 2% rows at every point, with 0.65
+to 1.07% at the 12 corner points and 0.61 to 1.32% over the five mismatch
+samples at tt. It missed the 1% stretch row at one point, ss_cold, 70 C
+and 1.98 V, with -1.071% at 11.6 nA on k = 8, N = 4 and a count of 135.
+The worst figure at N = 32 there was 0.585%.
+
+At N = 4 the count carries up to one clock of quantisation, 1/128 to
+1/512 of the reading (0.78% at the fast edge of the window), so the rest
+of the error must stay under about 0.2% for the stretch row to hold at
+N = 4. The N = 32 readings of that point, fitted code by code as
+error = a + b / P against the period P in clocks, gave b = -22 to -33 %
+clocks with 0.02% of residue. That is the signature of a fixed time in
+each ramp, 0.22 to 0.33 clocks (7 to 10 us): the dead time from the
+threshold crossing to the start of the next ramp. A word taken at the
+trim current holds it right at the trim period only, and the reading runs
+low towards the fast edge of the window.
+
+Each attempt below was run on the parameter files that the CI run of
+c6646ee extracted at every point, by ``python3 benches/model_sweep.py
+--trim TRIM --run RUN --work FOLDER`` on a copy of the tree with the change,
+which repeats the trim and the readings on the model (25 s a point). With
+no change this gave the CI run's 1.0714% at ss_cold, 70 C and 1.98 V
+again.
+
+1. Trim at 3.78 nA out in place of 3 nA, which puts the trim period at
+   ss_cold at 51.2 clocks, the harmonic mean of the window's edges, where
+   the dead-time error is equal and opposite at the two edges. Worst
+   1.029% over the 12 corner points (ss_cold, 70 C, 1.98 V), 1.199% over
+   the samples. Every corner point moved down and some samples moved up,
+   and the stretch row was still missed: at the fast edge the dead-time
+   error falls by only a quarter, from D (1/32 - 1/64.5) to
+   D (1/32 - 1/51.2), and it still adds to the quantisation.
+2. Trim at 3.375 nA out, which puts the harmonic mean at the typical
+   corner, where the trim period at 3 nA is 57.6 clocks. Worst 1.059%
+   (ss_cold, 70 C, 1.98 V), 1.231% over the samples. Missed for the same
+   reason.
+3. A dead-time term in the firmware formula, I = G[k] / (count / N - D)
+   with G[k] = I_force[k] * (count[k] / N - D), the trim current back at
+   3 nA, and D = 0.2097 clocks, the typical dead time of 6.4 us that the
+   model's parameter bench gives at tt, 27 C and 1.8 V (6.31 to 6.68 us
+   over the slopes of the window). D is a design constant in the firmware,
+   so the procedure still derives 13 gain words. Worst 0.777% over the 12
+   corner points (ss_cold, 70 C, 1.98 V at N = 4), and 0.244% at N = 32;
+   1.099% over the samples (sample 5 at 70 C and 1.98 V), which the
+   stretch row does not take. The readings and the trim counts of the
+   model do not depend on the formula, so the same figures follow from the
+   CI run's own records. Met, and adopted.
+
+The transistor reading bench now takes the same dead time off each
+period. On the records of the CI run of c6646ee (``post.py reading`` on
+each point's folder) its worst error falls from 0.322% to 0.202% at the
+12 corner points (ff_hot, 70 C, 1.98 V) and from 0.944% to 0.832% over
+the five samples (sample 3 at 70 C and 1.98 V).
