@@ -300,3 +300,14 @@ The reading G[k] N / count read up to 0.59% low at the fast edge of the
 window on the model, which with the quantisation at N = 4 missed the 1%
 stretch row at one corner point. The firmware now takes the typical dead
 time of 6.4 us off each ramp (reading run document, section 8).
+
+24. The power-up bench met the sign-off time-out in CI
+------------------------------------------------------
+
+In the CI run of commit 0e3851c the power-up bench's runs at ss_cold and
+ff_hot had not finished after the sign-off command's default time-out of 30
+minutes, and its tt run took 29 minutes, where the three runs had taken
+about 20 minutes each in the CI run of c6646ee. The three runs start late,
+beside the chip bench's runs and the model sweep; why they ran half as
+long again was not traced. The bench now has a time-out of 60 minutes, as the chip bench
+has. The deck and the circuit were not changed.
