@@ -52,7 +52,8 @@ def words(bounds):
 
 
 def worst(values):
-    """The value furthest from zero, in both orders of a tie."""
+    """The value furthest from zero, in both orders of a tie, printed to four
+    significant figures."""
     return max(values, key=lambda value: (abs(value), value))
 
 
@@ -85,7 +86,7 @@ def main(folder, configurations):
         cells = []
         for corner in CORNERS:
             values = table[row].get(corner)
-            cells.append(f"{worst(values):g}" if values else "")
+            cells.append(f"{worst(values):.4g}" if values else "")
         points = sum(len(values) for values in table[row].values())
         lines.append((row, words(bounds[row]), *cells, str(points), SOURCES.get(row, EXTRACTED)))
     widths = [max(len(header[column]), *(len(line[column]) for line in lines))

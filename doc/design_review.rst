@@ -316,9 +316,10 @@ table below gives each repair with the run or test that shows it.
        G[k] = I_force[k] (count[k] / N - D). The tester still derives 13
        gain words. Two other trim currents were tried first and missed
        (reading run document, section 8).
-     - On the CI run's records: the model's worst error 0.777% at the 12
-       corner points (0.244% at N = 32), the transistors' 0.202%
-       (reading run document, section 8). Met, stretch row included.
+     - CI run of 0e3851c: the model's worst error 0.777% at the 12
+       corner points (0.244% at N = 32) and 1.099% over the samples, the
+       transistors' 0.202% and 0.832% (reading run document, section 8).
+       Met, stretch rows included.
 
 5. CPU time of CI
 -----------------

@@ -395,3 +395,9 @@ period. On the records of the CI run of c6646ee (``post.py reading`` on
 each point's folder) its worst error falls from 0.322% to 0.202% at the
 12 corner points (ff_hot, 70 C, 1.98 V) and from 0.944% to 0.832% over
 the five samples (sample 3 at 70 C and 1.98 V).
+
+The CI run of commit 0e3851c, with the dead-time term in the tester
+procedure, the model sweep and the reading bench, printed the same
+figures: 0.7767% for the model at ss_cold, 70 C and 1.98 V, 1.0986% over
+the samples, and 0.2019% and 0.8316% on transistors. Both stretch rows of
+the reading error were met.
