@@ -137,10 +137,13 @@ def main():
                             f"{record['count']},{error:.5f}\n")
     for ramps in (4, 32):
         error, record = worst(rows, ramps)
-        smallest = min(row[1]["count"] for row in rows if row[1]["ramps"] == ramps)
+        # lost readings carry no count, so they do not set the quantisation
+        counts = [row[1]["count"] for row in rows
+                  if row[1]["ramps"] == ramps and not row[1]["flag"]]
+        quantisation = (f"smallest count {min(counts)} (one clock {100.0 / min(counts):.2f}%)"
+                        if counts else "no reading with a count")
         print(f"N = {ramps:2d}  worst {error:+.3f}% at {record['current']:.4e} A, code "
-              f"{record['code']}, count {record['count']}  smallest count {smallest} "
-              f"(one clock {100.0 / smallest:.2f}%)")
+              f"{record['code']}, count {record['count']}  {quantisation}")
 
     overall = worst(rows)
     print(f"error_pct = {abs(overall[0]):.4f}")

@@ -311,3 +311,13 @@ about 20 minutes each in the CI run of c6646ee. The three runs start late,
 beside the chip bench's runs and the model sweep; why they ran half as
 long again was not traced. The bench now has a time-out of 60 minutes, as the chip bench
 has. The deck and the circuit were not changed.
+
+25. The quantisation line divided by the count of a lost reading
+----------------------------------------------------------------
+
+In the CI run of commit 0e3851c the planted test-switch fault was again not
+caught: the model sweep counted its lost readings, then divided by the
+smallest count to print one clock's share, which was the lost readings'
+count of 0. The line now takes the smallest count of the readings that have
+one. Run by hand on that fault run's parameter files at ss_cold, 70 C and
+1.98 V, the sweep printed error_pct = 100. No CI run has checked it yet.
