@@ -90,6 +90,91 @@ def pulses(time, value, level, spread=0.05):
     return whole
 
 
+RAMP_DROP = 1e-3      # largest fall of the ramp outside a pulse, V
+NEAR_BAND = 10e-3     # band below the ramp's peak that counts as near the threshold, V
+RESET_SHARE = 0.25    # share of the supply that the reset may not pass outside a pulse
+SLACK = 1e-6          # rounding of the simulator's time points against a step limit
+
+
+def checked_pulses(time, pulse, ramp, reset, vdd, near_step, pulse_step, spread=0.05):
+    """Whole pulses of a record, refused where long steps could have fooled them.
+
+    Beside the checks of pulses(), the ramp may fall by RAMP_DROP at most
+    outside a whole pulse, the one-shot's reset may pass a quarter of the
+    supply only inside one, and the time points within NEAR_BAND below the
+    ramp's peak before each pulse, and those inside each pulse, may be
+    spaced near_step and pulse_step apart at most. A pulse's window runs
+    from its rise to its fall, widened on both sides by a tenth of its
+    width, because the reset and the ramp move with the pulse's edges.
+    """
+    if not (len(ramp) == len(reset) == len(pulse) == len(time)):
+        raise MeasureError("pulse, ramp and reset records differ in length")
+    if not (vdd > 0 and near_step > 0 and pulse_step > 0):
+        raise MeasureError("supply and step limits must be positive")
+    whole = pulses(time, pulse, vdd / 2, spread)
+    windows = [(rise - 0.1 * (fall - rise), fall + 0.1 * (fall - rise)) for rise, fall in whole]
+    longest = max(fall - rise for rise, fall in whole)
+    for rise in crossings(time, pulse, vdd / 2, "rise")[len(whole):]:
+        windows.append((rise - 0.1 * longest, math.inf))
+
+    def inside(moment):
+        return any(start <= moment <= stop for start, stop in windows)
+
+    # reset outside a whole pulse
+    level = RESET_SHARE * vdd
+    for rise in crossings(time, reset, level, "rise"):
+        if not inside(rise):
+            raise MeasureError(f"reset passes {level:.3g} V at {rise:.6g} s "
+                               f"without a whole pulse")
+
+    # partial reset: the ramp falls only inside a pulse
+    peak = None
+    for moment, value in zip(time, ramp):
+        if inside(moment):
+            peak = None
+            continue
+        if peak is not None and value < peak - RAMP_DROP:
+            raise MeasureError(f"ramp falls {1e3 * (peak - value):.3g} mV at {moment:.6g} s "
+                               f"outside a pulse")
+        peak = value if peak is None else max(peak, value)
+
+    # spacing near the threshold and inside each pulse
+    for kind, moment, gap in _gaps(time, ramp, whole):
+        limit = near_step if kind == "near" else pulse_step
+        if gap > limit * (1 + SLACK):
+            where = "near the threshold" if kind == "near" else "inside a pulse"
+            raise MeasureError(f"points {gap:.3g} s apart {where} at {moment:.6g} s, "
+                               f"{limit:.3g} s proven")
+    return whole
+
+
+def _gaps(time, ramp, whole):
+    """Spacing of the time points near the threshold before each pulse and inside it."""
+    previous = time[0]
+    for rise, fall in whole:
+        before = [index for index in range(len(time)) if previous <= time[index] <= rise]
+        if before:
+            top = max(ramp[index] for index in before)
+            for index in before:
+                if index > 0 and ramp[index] >= top - NEAR_BAND:
+                    yield "near", time[index], time[index] - time[index - 1]
+        for index in range(1, len(time)):
+            if rise < time[index] and time[index - 1] < fall:
+                yield "inside", time[index], time[index] - time[index - 1]
+        previous = fall
+
+
+def widest_spacing(time, ramp, whole):
+    """Widest spacing of the time points near the threshold and inside a pulse."""
+    near, inside = 0.0, 0.0
+    for kind, _, gap in _gaps(time, ramp, whole):
+        if kind == "near":
+            near = max(near, gap)
+        else:
+            inside = max(inside, gap)
+    return near, inside
+
+
 def mean_period(edges, ramps):
     """Mean spacing of the last ramps + 1 edges."""
     if len(edges) < ramps + 1:

@@ -106,6 +106,119 @@ def test_unknown_edge_fails():
         measure.crossings([0, 1], [0, 1], 0.5, "both")
 
 
+# ─── Pulses checked against the ramp and the reset ────────────────────────
+def loop_record(period=400e-6, width=2e-6, ramps=3, coarse=5e-6, fine=0.05e-6):
+    """Ramp to 0.5 V and a reset pulse at the end of each period.
+
+    Steps are coarse on the ramp and fine within 20 us of each threshold
+    crossing and inside each pulse, as a bench with a long largest step
+    gives them.
+    """
+    time, t = [], 0.0
+    while t < period * ramps + 50e-6:
+        phase = t % period
+        near = phase > period - width - 20e-6
+        time.append(t)
+        t += fine if near else coarse
+    pulse, ramp, reset = [], [], []
+    for t in time:
+        phase = t % period
+        start = period - width
+        if phase < start:
+            ramp.append(0.5 * phase / start)
+            pulse.append(0.0)
+            reset.append(0.0)
+        else:
+            ramp.append(max(0.0, 0.5 * (1.0 - (phase - start) / (0.1 * width))))
+            pulse.append(1.8)
+            reset.append(1.8)
+    return time, pulse, ramp, reset
+
+
+def check(record, near_step=6e-6, pulse_step=0.1e-6):
+    time, pulse, ramp, reset = record
+    return measure.checked_pulses(time, pulse, ramp, reset, 1.8, near_step, pulse_step)
+
+
+def test_clean_loop_passes():
+    whole = check(loop_record())
+    assert len(whole) == 3
+    assert whole[1][0] == pytest.approx(798e-6, abs=0.1e-6)
+
+
+def test_partial_reset_without_pulse_fails():
+    # the case of a latch that jumped: rst to 1.05 V, the ramp from 0.502
+    # to 0.479 V, and no pulse
+    time, pulse, ramp, reset = loop_record()
+    for index, t in enumerate(time):
+        if 560e-6 <= t < 565e-6:
+            reset[index] = 1.05
+        if t >= 560e-6 and t % 400e-6 < 398e-6:
+            ramp[index] -= 0.023
+    with pytest.raises(measure.MeasureError):
+        check((time, pulse, ramp, reset))
+
+
+def test_ramp_falling_outside_a_pulse_fails():
+    time, pulse, ramp, reset = loop_record()
+    for index, t in enumerate(time):
+        if 500e-6 <= t < 520e-6:
+            ramp[index] -= 0.010
+    with pytest.raises(measure.MeasureError, match="ramp falls"):
+        check((time, pulse, ramp, reset))
+
+
+def test_small_ramp_dip_passes():
+    time, pulse, ramp, reset = loop_record()
+    for index, t in enumerate(time):
+        if 500e-6 <= t < 520e-6:
+            ramp[index] -= 0.0065
+    assert len(check((time, pulse, ramp, reset))) == 3
+
+
+def test_reset_without_pulse_fails():
+    time, pulse, ramp, reset = loop_record()
+    for index, t in enumerate(time):
+        if 600e-6 <= t < 601e-6:
+            reset[index] = 0.5
+    with pytest.raises(measure.MeasureError, match="reset passes"):
+        check((time, pulse, ramp, reset))
+
+
+def test_wide_points_near_threshold_fail():
+    time, pulse, ramp, reset = loop_record()
+    keep = [index for index, t in enumerate(time) if not 770e-6 < t < 790e-6]
+    record = [[column[index] for index in keep] for column in (time, pulse, ramp, reset)]
+    assert len(check(record, near_step=30e-6)) == 3
+    with pytest.raises(measure.MeasureError, match="near the threshold"):
+        check(record)
+
+
+def test_wide_points_inside_pulse_fail():
+    time, pulse, ramp, reset = loop_record()
+    keep = [index for index, t in enumerate(time) if not 398.5e-6 < t < 399.5e-6]
+    record = [[column[index] for index in keep] for column in (time, pulse, ramp, reset)]
+    assert len(check(record, pulse_step=2e-6)) == 3
+    with pytest.raises(measure.MeasureError, match="inside a pulse"):
+        check(record)
+
+
+def test_widest_spacing_known_answer():
+    time, pulse, ramp, reset = loop_record()
+    keep = [index for index, t in enumerate(time) if not 398.5e-6 < t < 399.5e-6]
+    record = [[column[index] for index in keep] for column in (time, pulse, ramp, reset)]
+    whole = check(record, pulse_step=2e-6)
+    near, inside = measure.widest_spacing(record[0], record[2], whole)
+    assert near == pytest.approx(0.05e-6, rel=0.01)
+    assert inside == pytest.approx(1.05e-6, rel=0.01)
+
+
+def test_checked_pulses_refuse_unequal_records():
+    time, pulse, ramp, reset = loop_record()
+    with pytest.raises(measure.MeasureError):
+        check((time, pulse, ramp[:-1], reset))
+
+
 # ─── Averages ──────────────────────────────────────────────────────────────
 def test_average_of_square_wave():
     time = [0, 1, 1, 3, 3, 4]
