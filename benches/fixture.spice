@@ -56,6 +56,9 @@ rso1 dso1 selo1 {rdrive}
 rso0 dso0 selo0 {rdrive}
 rtm  dtm  tm    {rdrive}
 
+* ─── Step guide ───────────────────────────────────────────────────────────
+.include $ROOT/benches/step_guide.spice
+
 * ─── Core ──────────────────────────────────────────────────────────────────
 xcore vdd 0 pd itest vref ibias seli4 seli3 seli2 seli1 seli0
 + selo6 selo5 selo4 selo3 selo2 selo1 selo0 tm ramp pulse alc_core

@@ -4,6 +4,8 @@
 * Ramp period at 16 pA, k = 0
 * ══════════════════════════════════════════════════════════════════════════
 .param code = 0  test = 0  iph = 16p  itst = 0
+.param tmax = 10u
+.csparam tmax = {tmax}
 .include $ROOT/alc_core.spice
 .include $ROOT/benches/fixture.spice
 
@@ -18,7 +20,7 @@ set num_threads=1
 
 * The preset ramp ends at the first pulse. Two whole ramps follow, each up to
 * about 4 ms at the slow corner, so that a sample past the timeout still reads.
-tran 1u 9.5m
+tran 1u 9.5m 0 $&tmax
 
 let first  = -1
 let second = -1

@@ -14,12 +14,38 @@ import measure   # noqa: E402
 
 LOGIC_LEVEL = 0.9
 
+# Widest spacing of time points near the threshold and inside a pulse that
+# the step study proved, in seconds (CI cost run document, section 3). Its
+# runs at the CI step reached 2.11 us and 0.20 us where the step guide sets
+# the step, and 19.4 us and 0.21 us in the power-up bench, which places
+# breakpoints near each expected rise instead.
+SPACING = {
+    "reading":   (2.5e-6, 0.3e-6),
+    "linearity": (2.5e-6, 0.3e-6),
+    "testmode":  (2.5e-6, 0.3e-6),
+    "power":     (2.5e-6, 0.3e-6),
+    "powerup":   (20e-6, 0.25e-6),
+}
+widest = [0.0, 0.0]
+
 
 # ─── Records ───────────────────────────────────────────────────────────────
-def record(path):
+def loop_pulses(bench, time, pulse, ramp, reset):
+    """Whole pulses of a record, checked against the ramp and the reset.
+
+    The pulse swings from rail to rail, so its peak stands for the supply.
+    """
+    near, inside = SPACING[bench]
+    whole = measure.checked_pulses(time, pulse, ramp, reset, max(pulse), near, inside)
+    for index, gap in enumerate(measure.widest_spacing(time, ramp, whole)):
+        widest[index] = max(widest[index], gap)
+    return whole
+
+
+def record(bench, path):
     """Period of the last ramp and the forced currents of one transient."""
-    time, (pulse, photo, tester) = measure.read_wrdata(path, 3)
-    edges = [rise for rise, _ in measure.pulses(time, pulse, LOGIC_LEVEL)]
+    time, (pulse, ramp, reset, photo, tester) = measure.read_wrdata(path, 5)
+    edges = [rise for rise, _ in loop_pulses(bench, time, pulse, ramp, reset)]
     period = measure.mean_period(edges, 1)
     return period, abs(photo[-1]), abs(tester[-1])
 
@@ -40,14 +66,14 @@ def reading(folder):
     trims = {}
     for path in require(folder, "trim_*.txt", 3):
         code = int(re.search(r"trim_(\d+)", path).group(1))
-        period, _, tester = record(path)
+        period, _, tester = record("reading", path)
         trims[code] = (tester, period)
         show(f"trim_period_us_{code}", period * 1e6)
 
     errors = []
     for path in require(folder, "normal_*_*.txt", 6):
         code, end = map(int, re.search(r"normal_(\d+)_(\d+)", path).groups())
-        period, photo, _ = record(path)
+        period, photo, _ = record("reading", path)
         if code not in trims:
             raise measure.MeasureError(f"no trim for code {code}")
         error = measure.reading_error_pct(*trims[code], photo, period, firmware.DEAD_S)
@@ -59,25 +85,25 @@ def reading(folder):
 
 
 def linearity(folder):
-    low, _, _ = record(os.path.join(folder, "low.txt"))
-    high, _, _ = record(os.path.join(folder, "high.txt"))
+    low, _, _ = record("linearity", os.path.join(folder, "low.txt"))
+    high, _, _ = record("linearity", os.path.join(folder, "high.txt"))
     show("period_low_us", low * 1e6)
     show("period_high_us", high * 1e6)
     show("error_pct", measure.linearity_pct(low, high))
 
 
 def testmode(folder):
-    normal, _, _ = record(os.path.join(folder, "normal.txt"))
-    forced, _, _ = record(os.path.join(folder, "forced.txt"))
+    normal, _, _ = record("testmode", os.path.join(folder, "normal.txt"))
+    forced, _, _ = record("testmode", os.path.join(folder, "forced.txt"))
     show("period_normal_us", normal * 1e6)
     show("period_forced_us", forced * 1e6)
     show("error_pct", measure.relative_pct(forced, normal))
 
 
 def power(folder):
-    time, (pulse, supply_current, supply_voltage) = measure.read_wrdata(
-        os.path.join(folder, "supply.txt"), 3)
-    edges = [rise for rise, _ in measure.pulses(time, pulse, LOGIC_LEVEL)]
+    time, (pulse, ramp, reset, supply_current, supply_voltage) = measure.read_wrdata(
+        os.path.join(folder, "supply.txt"), 5)
+    edges = [rise for rise, _ in loop_pulses("power", time, pulse, ramp, reset)]
     if len(edges) < 3:
         raise measure.MeasureError(f"{len(edges)} pulses, 3 needed for two whole periods")
     start, stop = edges[0], edges[-1]
@@ -101,7 +127,7 @@ def powerup(folder):
     for name in ("t_bias", "t_settle", "vdd_end"):
         if name not in times:
             raise measure.MeasureError(f"times.txt has no {name}")
-    time, (pulse, reset) = measure.read_wrdata(os.path.join(folder, "record.txt"), 2)
+    time, (pulse, ramp, reset) = measure.read_wrdata(os.path.join(folder, "record.txt"), 3)
 
     # every high interval of rst that ends after pbias has settled, whole
     half = times["vdd_end"] / 2
@@ -118,11 +144,19 @@ def powerup(folder):
     if not highs:
         raise measure.MeasureError("no reset pulse after pbias settled")
 
-    # whole pulses after the settling time, refused on a double or early one
-    start = next((index for index, moment in enumerate(time) if moment >= times["t_settle"]), None)
+    # whole pulses after the settling time, checked against partial resets
+    # and long steps. A pulse under way at the settling time is left out
+    # with one width of room, so that the record starts on a rising ramp.
+    begin = times["t_settle"]
+    pulse_falls = measure.crossings(time, pulse, half, "fall")
+    for rise in measure.crossings(time, pulse, half, "rise"):
+        fall = next((moment for moment in pulse_falls if moment > rise), time[-1])
+        if rise <= begin < fall + (fall - rise):
+            begin = fall + (fall - rise)
+    start = next((index for index, moment in enumerate(time) if moment >= begin), None)
     if start is None:
         raise measure.MeasureError("the record ends before the settling time")
-    whole = measure.pulses(time[start:], pulse[start:], LOGIC_LEVEL)
+    whole = loop_pulses("powerup", time[start:], pulse[start:], ramp[start:], reset[start:])
     edges = [rise for rise, _ in whole]
     if len(edges) < 4:
         raise measure.MeasureError(f"{len(edges)} pulses after the settling time, 4 needed")
@@ -149,6 +183,9 @@ def main(arguments):
         BENCHES[arguments[0]](folder)
     except measure.MeasureError as error:
         measure.fail(str(error))
+    if arguments[0] in SPACING:
+        show("widest_near_us", widest[0] * 1e6)
+        show("widest_pulse_us", widest[1] * 1e6)
 
 
 if __name__ == "__main__":

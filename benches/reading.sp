@@ -4,6 +4,8 @@
 * Reading error after trim, ratios 128, 1 and 1/32
 * ══════════════════════════════════════════════════════════════════════════
 .param code = 0  test = 1  iph = 0  itst = 1n
+.param tmax = 10u
+.csparam tmax = {tmax}
 .include $ROOT/alc_core.spice
 .include $ROOT/benches/fixture.spice
 
@@ -13,7 +15,7 @@ rtemp tprobe 0 1meg
 
 * ramp preset 50 mV below threshold, so that a point costs about 1.1 ramps
 .ic v(ramp) = 0.45
-.save v(pulse) @iphoto[current] @itester[current] v(supply) v(tprobe)
+.save v(pulse) v(ramp) v(xcore.rst) @iphoto[current] @itester[current] v(supply) v(tprobe)
 
 .control
 set num_threads=1
@@ -53,8 +55,24 @@ foreach k 0 7 12
   option rshunt = 1e15
   option itl1 = 500
   option temp = 27
-  tran 1u 2.4m
-  wrdata trim_{$k}.txt v(pulse) @iphoto[current] @itester[current]
+  stop when v(pulse) > 0.9
+  tran 1u 2.4m 0 $&tmax
+  delete all
+  stop when v(pulse) < 0.9
+  resume
+  delete all
+  stop when v(pulse) > 0.9
+  resume
+  delete all
+  stop when v(pulse) < 0.9
+  resume
+  delete all
+  let points = length(time)
+  let tail = time[points - 1] + 10u
+  stop when time > $&tail
+  resume
+  delete all
+  wrdata trim_{$k}.txt v(pulse) v(ramp) v(xcore.rst) @iphoto[current] @itester[current]
   destroy all
 end
 
@@ -74,8 +92,24 @@ foreach k 0 7 12
     * Room for two pulses with 12.6 pF on the ramp at ss_cold (MIM high and
     * the drawn group straps at k = 0); 1.3 ramps of 10 pF cut the second.
     let stop = 1.5 * 10e-12 * 0.55 / ($end * 1e-9)
-    tran 1u $&stop
-    wrdata normal_{$k}_{$end}.txt v(pulse) @iphoto[current] @itester[current]
+    stop when v(pulse) > 0.9
+    tran 1u $&stop 0 $&tmax
+    delete all
+    stop when v(pulse) < 0.9
+    resume
+    delete all
+    stop when v(pulse) > 0.9
+    resume
+    delete all
+    stop when v(pulse) < 0.9
+    resume
+    delete all
+    let points = length(time)
+    let tail = time[points - 1] + 10u
+    stop when time > $&tail
+    resume
+    delete all
+    wrdata normal_{$k}_{$end}.txt v(pulse) v(ramp) v(xcore.rst) @iphoto[current] @itester[current]
     destroy all
   end
 end

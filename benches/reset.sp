@@ -4,6 +4,8 @@
 * Reset dead time and residue of the ramp
 * ══════════════════════════════════════════════════════════════════════════
 .param code = 0  test = 0  iph = 16p  itst = 0
+.param tmax = 10u
+.csparam tmax = {tmax}
 .include $ROOT/alc_core.spice
 .include $ROOT/benches/fixture.spice
 
@@ -17,10 +19,7 @@
 .control
 set num_threads=1
 
-* Steps of 20 ns at most: the one-shot ends its pulse through a loop of
-* about 10 ns, and longer steps jumped over it onto the latch's metastable
-* point.
-tran 20n 380u 0 20n
+tran 20n 380u 0 $&tmax
 
 let half = v(vdd)[0] / 2
 let t_end = 380u

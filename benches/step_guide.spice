@@ -1,0 +1,18 @@
+* ══════════════════════════════════════════════════════════════════════════
+* step_guide.spice
+* Short simulator steps around the comparator threshold
+* ══════════════════════════════════════════════════════════════════════════
+* The comparator's slow approach to its trip point must be resolved in
+* steps of about 1 us, and its delay after the crossing in steps of about
+* 0.1 us. With longer steps the simulator skipped the onset of the approach
+* and tripped 0.8 mV early, or stepped over the whole trip, pulse and
+* discharge in one 0.55 us step. This element senses ramp and vref and
+* drives only its own capacitor, through which it draws nothing from the
+* circuit. Within about 10 mV below vref it carries a 20 us sine, and above
+* vref a 2 us sine as well, whose truncation error sets the step there.
+* Elsewhere it is idle, and the ramp takes the bench's long largest step.
+bguide   guide   0   v = 0.5 * (1 + tanh((v(ramp) - v(vref) + 10m) / 1m))
++                        * sin(2 * pi * time / 20u)
++                      + 0.1 * (1 + tanh((v(ramp) - v(vref)) / 0.5m))
++                        * sin(2 * pi * time / 2u)
+cguide   guide   0   1p
