@@ -321,3 +321,48 @@ smallest count to print one clock's share, which was the lost readings'
 count of 0. The line now takes the smallest count of the readings that have
 one. Run by hand on that fault run's parameter files at ss_cold, 70 C and
 1.98 V, the sweep printed error_pct = 100. No CI run has checked it yet.
+
+26. Long steps let the comparator trip 0.8 mV early
+---------------------------------------------------
+
+With the largest step raised from 1 us to 10 us, the power bench at tt
+(``signoff sim`` on a copy of the deck with ``tmax`` 10 us) gave periods of
+1658.32 and 1656.45 us, where 1 us steps gave 1658.39 and 1658.40 us. The
+ramp's peak before each reset was 501.60 mV in the good periods and
+500.83 mV in the short one, and the pulse was 2.08 us wide against 2.19 us.
+In the short period only 23 time points fell in the 50 us before the
+pulse, against about 150 in the others: the simulator had stepped over the
+onset of the comparator's slow approach to its trip point, and the trip
+came 0.8 mV early. The same happened at 3 and 5 us in reading runs at tt,
+70 C and 1.98 V, so a shorter largest step alone does not cure it. A step
+guide (``benches/step_guide.spice``) now keeps the steps near 1 us within
+about 10 mV of ``vref``, and the same copy of the power deck then gave
+1658.39 and 1658.40 us, every peak at 501.60 mV and every pulse 2.19 us
+wide.
+
+27. KLU moved a transient period by 2.6%
+----------------------------------------
+
+KLU in place of Sparse 1.3 in the power bench at tt, with a 10 us largest
+step, gave periods of 1656.35 and 1698.91 us against 1658.32 and 1656.45
+us. It is kept out of every transient, and stays in the DC sweeps of the
+model's parameter decks, where it solves points that Sparse 1.3 does not
+(note 20).
+
+28. A looser charge tolerance shortened the one-shot pulse
+----------------------------------------------------------
+
+Since most of a transient's time points are spent on the edges of the
+comparator and the one-shot, ``chgtol=1e-15`` was tried in the power bench
+at tt with a 10 us largest step. It took 589 time points against 1426, but
+the pulse was 1.96 us wide against 2.19 us and the period 1655.6 us
+against 1658.4 us. At ``chgtol=3e-16`` the run took 1481 points. The
+configuration keeps ``chgtol=1e-16``.
+
+29. The spacing check refused a record at exactly its limit
+-----------------------------------------------------------
+
+The first reading run with a 10 us largest step failed its post with
+points 10 us apart near the threshold against 10 us proven: the simulator
+places a step of exactly TMAX a few parts in 1e16 above it. The check now
+allows a rounding of one part in a million.
