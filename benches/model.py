@@ -14,11 +14,10 @@ import model_params  # noqa: E402
 ROOT = model_params.ROOT
 CODE = 6
 CURRENT = 1.6e-9
-LOGIC_LEVEL = 0.9
 
 
 # ─── Transistor core ───────────────────────────────────────────────────────
-def core_deck(header, netlist, vdd):
+def core_deck(header, netlist, tmax):
     return f"""* core period at k = {CODE}, {CURRENT:g} A from the photodiode
 .include {header}
 .include {netlist}
@@ -27,25 +26,26 @@ def core_deck(header, netlist, vdd):
 .include {ROOT}/benches/fixture.spice
 
 .ic v(ramp) = 0.45
-.save v(pulse) @iphoto[current] @itester[current]
+.save v(pulse) v(ramp) v(xcore.rst)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt = 9
-tran 1u 2.4m
-wrdata core.txt v(pulse) @iphoto[current] @itester[current]
+tran 1u 2.4m 0 {tmax:.6g}
+wrdata core.txt v(pulse) v(ramp) v(xcore.rst)
 .endc
 .end
 """
 
 
 def core_period(header, netlist, vdd, folder):
-    model_params.run(core_deck(header, netlist, vdd), folder, "core")
-    time, (pulse, _, _) = measure.read_wrdata(os.path.join(folder, "core.txt"), 3)
-    edges = [rise for rise, _ in measure.pulses(time, pulse, LOGIC_LEVEL)]
-    return measure.mean_period(edges, 1)
+    tmax = model_params.largest_step("tmax")
+    model_params.run(core_deck(header, netlist, tmax), folder, "core")
+    time, (pulse, ramp, reset) = measure.read_wrdata(os.path.join(folder, "core.txt"), 3)
+    whole = measure.checked_pulses(time, pulse, ramp, reset, vdd, *model_params.SPACING["core"])
+    return measure.mean_period([rise for rise, _ in whole], 1)
 
 
 # ─── Model ─────────────────────────────────────────────────────────────────
@@ -88,6 +88,8 @@ def main():
     print(f"gain = {parameters['gain'][CODE]:.6g}")
     print(f"vth = {parameters['vth']:.6g}")
     print(f"dead_us = {parameters['dead'][1] * 1e6:.6g}")
+    for name in model_params.LARGEST_STEPS:
+        print(f"{name}_us = {model_params.largest_step(name) * 1e6:.6g}")
     print(f"period_error_pct = {measure.relative_pct(modelled, measured):.4g}")
 
 

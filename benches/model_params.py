@@ -6,17 +6,47 @@ import math
 import os
 import re
 import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 CODES = range(13)
-RAMP_POINTS = (0.0, 0.25, 0.5)       # held ramp voltages of the sweep
-FIT_CURRENTS = (1.25e-9, 5.0e-9)     # output currents of the sweep, ends and middle
+RAMP_LEVELS = (0.0, 0.25, 0.5)       # held ramp voltages over a ramp
+FIT_CURRENTS = (1.25e-9, 5.0e-9)     # output currents at the ends of the window
 SLOPE_CURRENTS = (1.25e-9, 2.5e-9, 5.0e-9)
 STEP_CURRENT = 16e-12
 TAU_POINTS = ((0, 16e-12), (7, 1.6e-9))
 
+# Largest steps of the transients, each a run parameter that --at NAME=VALUE
+# overrides for the step study. The core's ramp is a straight line, and its
+# fixture keeps steps near 1 us close to the threshold, where the comparator
+# starts to trip. The one-shot runs have no array, so 1 us steps cost little
+# there, and at 10 us the comparator tripped 1.9 us early at ff, 70 C and
+# 1.98 V. The gate steps keep 2 us, because their run takes the same 6,500
+# iterations at any largest step from 2 to 200 us, while steps of 20 us let
+# the slow recovery after an output group turns off drift by 40 uV, 1.2% of
+# that step.
+LARGEST_STEPS = {
+    "tmax":      10e-6,
+    "tmax_dead": 1e-6,
+    "tmax_gate": 2e-6,
+}
+
+# Widest spacing of time points near the threshold and inside a pulse that
+# the step study proved, in seconds. The core takes the limits of the other
+# benches on the fixture's step guide (CI cost run document, section 3), and
+# the one-shot runs take their largest step there, with 1% of room because
+# the records round their times.
+SPACING = {
+    "core": (2.5e-6, 0.3e-6),
+    "dead": (1.01e-6, 0.5e-6),
+}
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
 class ParameterError(Exception):
@@ -28,6 +58,17 @@ def environment(name):
     if not value:
         raise ParameterError(f"{name} is not set; run this bench through signoff")
     return value
+
+
+def largest_step(name):
+    """A largest step of LARGEST_STEPS, or the run's value of that parameter."""
+    text = os.environ.get(f"SIGNOFF_{name.upper()}", "").strip().lower()
+    if not text:
+        return LARGEST_STEPS[name]
+    match = re.fullmatch(rf"({NUMBER})\s*([fpnum]?)s?", text)
+    if not match or not float(match.group(1)) * SCALES[match.group(2)] > 0:
+        raise ParameterError(f"{name} = {text} is no positive time")
+    return float(match.group(1)) * SCALES[match.group(2)]
 
 
 def gain_of(code):
@@ -44,6 +85,19 @@ def selects(code, vdd):
     return levels
 
 
+def output_points(code):
+    """Held ramp voltage and photocurrent of each operating point of a code.
+
+    The ends of the window at mid-ramp give the gain, and the middle of the
+    window at the ends of the ramp its bow. The middle of both comes last,
+    from the operating point of the ac analysis of the capacitance.
+    """
+    low, high = (current / gain_of(code) for current in FIT_CURRENTS)
+    middle = (low + high) / 2
+    return ((RAMP_LEVELS[1], low), (RAMP_LEVELS[1], high),
+            (RAMP_LEVELS[0], middle), (RAMP_LEVELS[2], middle), (RAMP_LEVELS[1], middle))
+
+
 def alter_selects(code, vdd):
     return "\n".join(f"alter {name} dc = {level:g}"
                      for name, level in selects(code, vdd).items())
@@ -52,7 +106,7 @@ def alter_selects(code, vdd):
 # ─── Mirror and ramp node ──────────────────────────────────────────────────
 # Select drivers, input switch, mirror, bias and every load on the ramp, with
 # the ramp held by a source. Codes change by alter, so the deck never resets.
-def ramp_deck(header, netlist, vdd, temp):
+def ramp_deck(header, netlist, vdd, tmax_gate):
     lines = [f"""* model parameters of the mirror and the ramp node
 .include {header}
 .include {netlist}
@@ -106,40 +160,45 @@ vhold    ramp   0  dc 0.25 ac 1
 
 .control
 set num_threads=1
-* A 1e15 ohm shunt and up to 500 Newton iterations for each gmin step, at
-* the first point of a sweep (itl1) and at the later ones (itl2). The direct
-* Newton attempt is skipped, because it never converged here.
-* KLU solves the sweeps. With Sparse 1.3 the gmin steps of the later points
-* failed at ff_hot, 0 C and 1.98 V and fell back to transient operating
-* points, which gave -44 pA for a 5 nA output, while KLU solved every point.
+* A 1e15 ohm shunt, and operating points by gmin steps alone, because the
+* direct Newton attempt never converged here. A gmin step gives up after
+* 100 iterations (itl2) and is retried shorter. At 500 the failed steps of
+* a hot run tripled its iterations for the same solution.
+* KLU solves the operating points. With Sparse 1.3 the gmin steps failed at
+* ff_hot, 0 C and 1.98 V and fell back to transient operating points, which
+* gave -44 pA for a 5 nA output, while KLU solved every point.
 option rshunt = 1e15
 option itl1 = 500
-option itl2 = 500
+option itl2 = 100
 option noopiter
 option klu
+option keepopinfo
 """)
 
-    # One sweep a code, which solves each point from the last. The
-    # capacitance is taken at mid-window, where the operating point is easy.
+    # One operating point for each figure. A dc sweep solved each later
+    # point from the last only after 500 failed Newton iterations and then
+    # stepped gmin anyway, six times the work of a fresh point. The ac
+    # analysis keeps its own operating point, the mid-window point.
     for code in CODES:
-        low, high = (current / gain_of(code) for current in FIT_CURRENTS)
+        points = output_points(code)
         lines.append(f"""* ─── Code {code} {"─" * 60}
-{alter_selects(code, vdd)}
-dc vhold {RAMP_POINTS[0]:g} {RAMP_POINTS[-1]:g} {RAMP_POINTS[1] - RAMP_POINTS[0]:g} iphoto {low:.6g} {high:.6g} {(high - low) / 2:.6g}
-let points = length(i(vhold))
-echo "points {code} 0 $&points"
-let index = 0
-while index < points
-  let value = i(vhold)[index]
-  echo "sweep {code} $&index $&value"
-  let index = index + 1
-end
-destroy all
-alter vhold dc = {RAMP_POINTS[1]:g}
-alter iphoto dc = {(low + high) / 2:.6g}
+{alter_selects(code, vdd)}""")
+        for index, (level, current) in enumerate(points[:-1]):
+            lines.append(f"""alter vhold dc = {level:g}
+alter iphoto dc = {current:.6g}
+op
+let value = i(vhold)
+echo "out {code} {index} $&value"
+destroy all""")
+        level, current = points[-1]
+        lines.append(f"""alter vhold dc = {level:g}
+alter iphoto dc = {current:.6g}
 ac lin 1 1k 1k
 let cap = -imag(i(vhold)) / (2 * pi * 1k)
 echo "cap {code} 0 $&cap"
+setplot previous
+let value = i(vhold)
+echo "out {code} {len(points) - 1} $&value"
 destroy all""")
 
     # common-gate time constant from the input admittance
@@ -161,6 +220,15 @@ destroy all""")
     reads = [(edge - 0.1e-6, edge + 0.99e-3) for edge in edges]
     measures = "\n".join(f"meas tran v{2 * index + side + 1} find v(in) at={time:.7g}"
                           for index, pair in enumerate(reads) for side, time in enumerate(pair))
+    # echo prints six digits, so each step is taken in ngspice
+    steps = []
+    for index in range(len(edges)):
+        before, after = 2 * index + 1, 2 * index + 2
+        steps += [f'echo "step {index} 0 $&v{before}"',
+                  f'echo "step {index} 1 $&v{after}"',
+                  f"let shift = v{after} - v{before}",
+                  f'echo "step {index} 2 $&shift"']
+    steps = "\n".join(steps)
     lines.append(f"""* ─── Gate steps ──────────────────────────────────────────────────────────
 * k = 1 at the start, k = 0 from 10 us to 1.01 ms, test mode from 2.01 to
 * 3.01 ms. The test pin is left open and forced, as the tester does.
@@ -173,7 +241,8 @@ destroy all""")
 alter iphoto dc = {STEP_CURRENT:.6g}
 alter itester dc = {STEP_CURRENT:.6g}
 alter rtie = 1e18
-tran 20n {stop:g} 0 2u
+alter vhold dc = {RAMP_LEVELS[1]:g}
+tran 20n {stop:g} 0 {tmax_gate:.6g}
 let v1 = -1
 let v2 = -1
 let v3 = -1
@@ -183,14 +252,7 @@ let v6 = -1
 let v7 = -1
 let v8 = -1
 {measures}
-echo "step 0 0 $&v1"
-echo "step 0 1 $&v2"
-echo "step 1 0 $&v3"
-echo "step 1 1 $&v4"
-echo "step 2 0 $&v5"
-echo "step 2 1 $&v6"
-echo "step 3 0 $&v7"
-echo "step 3 1 $&v8"
+{steps}
 .endc
 .end
 """)
@@ -201,10 +263,12 @@ echo "step 3 1 $&v8"
 # An ideal current charges the ramp without the array. Two runs share one
 # set of instances, so that a mismatch sample draws the same devices in
 # both: the first sweeps the held ramp for the comparator's threshold with
-# the one-shot's trigger held low, and the second
-# starts the ramp 50 mV below that threshold, so that the comparator starts
-# far from balance, and times each edge at three slopes.
-def dead_deck(header, netlist, vdd, threshold=None):
+# the one-shot's trigger held low, and the second starts the ramp 50 mV
+# below that threshold, so that the comparator starts far from balance, and
+# times each edge at three slopes. The one-shot ends its pulse through a
+# loop of about 10 ns, and truncation-error control finds steps that short
+# at each edge on its own.
+def dead_deck(header, netlist, vdd, threshold=None, tmax=LARGEST_STEPS["tmax_dead"]):
     preset = 0.45 if threshold is None else threshold - 0.05
     lines = [f"""* model parameters of the comparator, one-shot and reset switch
 .include {header}
@@ -240,6 +304,9 @@ vidle    idle    0  0
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt = 9
 """]
     if threshold is None:
         # The one-shot has no operating point while trip is high, so its
@@ -258,7 +325,9 @@ dc vpreset $low $high 10u
 let half = v(vdd)[0] / 2
 let v_trip = -1
 meas dc v_trip when v(trip)=half rise=1
+let offset = v_trip - 0.5
 echo "vth 0 0 $&v_trip"
+echo "vth 0 1 $&offset"
 .endc
 .end
 """)
@@ -268,9 +337,8 @@ echo "vth 0 0 $&v_trip"
         stop = 12.6e-12 * 0.05 / current + 30e-6
         lines.append(f"""* ─── Slope {index} {"─" * 60}
 alter iramp dc = {current:.6g}
-* Steps of 20 ns at most, because the one-shot ends its pulse through a
-* loop of about 10 ns.
-tran 20n {stop:.6g} 0 20n
+tran 20n {stop:.6g} 0 {tmax:.6g}
+wrdata dead_{index}.txt v(pulse) v(ramp) v(rst)
 let half = v(vdd)[0] / 2
 let t_cross = -1
 let t_rise = -1
@@ -288,6 +356,9 @@ meas tran t_fall when v(pulse)=half fall=1 from=$&t_rise
 meas tran t_release when v(rst)=half fall=1 from=$&t_cross
 meas tran v_start min v(ramp) from=$&t_release to={stop:.6g}
 meas tran t_start min_at v(ramp) from=$&t_release to={stop:.6g}
+let delay = t_rise - t_cross
+let width = t_fall - t_rise
+let dead = t_start - t_cross
 echo "edge {index} 0 $&t_cross"
 echo "edge {index} 1 $&slope"
 echo "edge {index} 2 $&t_rise"
@@ -295,6 +366,9 @@ echo "edge {index} 3 $&t_fall"
 echo "edge {index} 4 $&t_release"
 echo "edge {index} 5 $&t_start"
 echo "edge {index} 6 $&v_start"
+echo "edge {index} 7 $&delay"
+echo "edge {index} 8 $&width"
+echo "edge {index} 9 $&dead"
 destroy all""")
     lines.append(".endc\n.end\n")
     return "\n".join(lines)
@@ -322,10 +396,11 @@ def run(deck, folder, name):
         handle.write(deck)
     # Records are read from stdout alone, because ngspice's notes on stderr
     # can land inside a buffered record line when both go to one file.
+    # The bench fixture includes its neighbours through $ROOT, as signoff's decks do.
     with open(os.path.join(folder, f"{name}.log"), "w") as log, \
             open(os.path.join(folder, f"{name}.err"), "w") as notes:
         status = subprocess.call(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                                 stdout=log, stderr=notes)
+                                 stdout=log, stderr=notes, env=dict(os.environ, ROOT=ROOT))
     with open(os.path.join(folder, f"{name}.log")) as log:
         text = log.read()
     with open(os.path.join(folder, f"{name}.err")) as notes:
@@ -355,6 +430,18 @@ def need(records, key):
     return records[key]
 
 
+def one_pulse(path, vdd):
+    """The single whole pulse of a one-shot record, checked against partial resets."""
+    time, (pulse, ramp, reset) = measure.read_wrdata(path, 3)
+    try:
+        whole = measure.checked_pulses(time, pulse, ramp, reset, vdd, *SPACING["dead"])
+    except measure.MeasureError as problem:
+        raise ParameterError(f"{os.path.basename(path)}: {problem}") from None
+    if len(whole) != 1:
+        raise ParameterError(f"{os.path.basename(path)}: {len(whole)} pulses, one expected")
+    return whole[0]
+
+
 def simpson(values):
     """Mean over a span from three equally spaced points."""
     first, middle, last = values
@@ -366,23 +453,18 @@ def extract(header, netlist, vdd, temp, folder):
     """Model parameters at one supply and temperature, as a dict of name to value or list."""
     os.makedirs(folder, exist_ok=True)
     header = condition_header(header, vdd, temp, folder, os.path.basename(folder))
-    ramp = run(ramp_deck(header, netlist, vdd, temp), folder, "ramp")
-    threshold = need(run(dead_deck(header, netlist, vdd), folder, "threshold"), ("vth", 0, 0))
-    if not 0.4 < threshold < 0.6:
-        raise ParameterError(f"comparator threshold {threshold:g} V")
-    dead = run(dead_deck(header, netlist, vdd, threshold), folder, "dead")
+    ramp = run(ramp_deck(header, netlist, vdd, largest_step("tmax_gate")), folder, "ramp")
+    sweep = run(dead_deck(header, netlist, vdd), folder, "threshold")
+    if not 0.4 < need(sweep, ("vth", 0, 0)) < 0.6:
+        raise ParameterError(f"comparator threshold {need(sweep, ('vth', 0, 0)):g} V")
+    threshold = 0.5 + need(sweep, ("vth", 0, 1))
+    timing = run(dead_deck(header, netlist, vdd, threshold, largest_step("tmax_dead")), folder, "dead")
     thermal = 1.380649e-23 * (temp + 273.15) / 1.602176634e-19
     parameters = {name: [] for name in ("cap", "gain", "leak_in", "leak_ramp")}
 
     for code in CODES:
-        if need(ramp, ("points", code, 0)) != 9:
-            raise ParameterError(f"code {code}: the sweep stopped early")
         i_low, i_high = (current / gain_of(code) for current in FIT_CURRENTS)
-
-        def out(level, point):
-            return need(ramp, ("sweep", code, 3 * level + point))
-
-        low, high = out(0, 1), out(2, 1)
+        low, high, bottom, top, middle = (need(ramp, ("out", code, index)) for index in range(5))
         if not 0 < low < high:
             raise ParameterError(f"code {code}: output currents {low:g}, {high:g}")
         gain = (high - low) / (i_high - i_low)
@@ -397,23 +479,25 @@ def extract(header, netlist, vdd, temp, folder):
         # how the output moves over the ramp at mid-window, leakage and
         # output conductance together.
         parameters["leak_in"].append(-offset / gain)
-        middle = [out(1, point) for point in range(3)]
-        parameters["leak_ramp"].append(simpson(middle) - middle[1])
+        parameters["leak_ramp"].append(simpson((bottom, middle, top)) - middle)
 
     parameters["vth"] = threshold
     for name in ("slope", "delay", "dead"):
         parameters[name] = []
     starts, widths = [], []
     for index in range(len(SLOPE_CURRENTS)):
-        cross, slope, rise, fall, release, start, level = (
-            need(dead, ("edge", index, field)) for field in range(7))
+        cross, slope, rise, fall, release, start, level, delay, width, dead = (
+            need(timing, ("edge", index, field)) for field in range(10))
         if not (0 < cross < rise < fall and cross < release < start and slope > 0):
             raise ParameterError(f"slope {index}: edges out of order")
+        whole = one_pulse(os.path.join(folder, f"dead_{index}.txt"), vdd)
+        if not abs(whole[0] - rise) < 0.1 * (fall - rise):
+            raise ParameterError(f"slope {index}: the record's pulse is not the measured one")
         parameters["slope"].append(slope)
-        parameters["delay"].append(rise - cross)
-        parameters["dead"].append(start - cross)
+        parameters["delay"].append(delay)
+        parameters["dead"].append(dead)
         starts.append(level)
-        widths.append(fall - rise)
+        widths.append(width)
     parameters["vres"] = sum(starts) / len(starts)
     parameters["width"] = sum(widths) / len(widths)
 
@@ -434,10 +518,11 @@ def extract(header, netlist, vdd, temp, folder):
     volts = [need(ramp, ("step", edge, side)) for edge in range(4) for side in range(2)]
     if min(volts) <= 0:
         raise ParameterError("gate steps not measured")
-    parameters["step_on"] = (volts[1] - volts[0]) / 64.0
-    parameters["step_off"] = (volts[3] - volts[2]) / 64.0
-    parameters["step_mode_in"] = volts[5] - volts[4]
-    parameters["step_mode_out"] = volts[7] - volts[6]
+    shifts = [need(ramp, ("step", edge, 2)) for edge in range(4)]
+    parameters["step_on"] = shifts[0] / 64.0
+    parameters["step_off"] = shifts[1] / 64.0
+    parameters["step_mode_in"] = shifts[2]
+    parameters["step_mode_out"] = shifts[3]
     return parameters
 
 

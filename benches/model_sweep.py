@@ -45,21 +45,25 @@ def sweep_currents():
 # ─── Parameters from the block benches ─────────────────────────────────────
 # Under signoff the trim and the readings each get their parameters from the
 # block benches of this corner and sample, at 27 C and 1.8 V and at the run's
-# own supply and temperature.
+# own supply and temperature. A run at the trim condition extracts it once.
 def extracted(folder):
     header = model_params.environment("SIGNOFF_HEADER")
     netlist = model_params.environment("SIGNOFF_NETLIST")
     vdd = float(model_params.environment("SIGNOFF_VDD"))
     temp = float(model_params.environment("SIGNOFF_TEMP"))
+    if (vdd, temp) == (TRIM_VDD, TRIM_TEMP):
+        conditions = (("trim", TRIM_VDD, TRIM_TEMP),)
+    else:
+        conditions = (("trim", TRIM_VDD, TRIM_TEMP), ("run", vdd, temp))
     paths = []
-    for name, supply, temperature in (("trim", TRIM_VDD, TRIM_TEMP), ("run", vdd, temp)):
+    for name, supply, temperature in conditions:
         work = os.path.join(folder, name)
         parameters = model_params.extract(header, netlist, supply, temperature, work)
         path = os.path.join(work, "model.params")
         model_params.write(parameters, path, f"model parameters at {supply:g} V and "
                            f"{temperature:g} C, written by benches/model_params.py")
         paths.append(path)
-    return paths
+    return paths[0], paths[-1]
 
 
 # ─── Figures ───────────────────────────────────────────────────────────────
@@ -150,6 +154,9 @@ def main():
     print(f"error_pct_n4 = {abs(worst(rows, 4)[0]):.4f}")
     print(f"error_pct_n32 = {abs(worst(rows, 32)[0]):.4f}")
     print(f"worst_current = {overall[1]['current']:.4e}")
+    if os.environ.get("SIGNOFF_DIR"):
+        for name in ("tmax_dead", "tmax_gate"):
+            print(f"{name}_us = {model_params.largest_step(name) * 1e6:.6g}")
 
 
 if __name__ == "__main__":
