@@ -335,9 +335,9 @@ pulse, against about 150 in the others: the simulator had stepped over the
 onset of the comparator's slow approach to its trip point, and the trip
 came 0.8 mV early. The same happened at 3 and 5 us in reading runs at tt,
 70 C and 1.98 V, so a shorter largest step alone does not cure it. A step
-guide (``benches/step_guide.spice``) now keeps the steps near 1 us within
-about 10 mV of ``vref``, and the same copy of the power deck then gave
-1658.39 and 1658.40 us, every peak at 501.60 mV and every pulse 2.19 us
+guide (``benches/step_guide.spice``) now keeps the steps near 1 us on the
+comparator's approach, and the same copy of the power deck then gave
+1658.38 and 1658.39 us, every peak at 501.59 mV and every pulse 2.19 us
 wide.
 
 27. KLU moved a transient period by 2.6%
@@ -366,3 +366,18 @@ The first reading run with a 10 us largest step failed its post with
 points 10 us apart near the threshold against 10 us proven: the simulator
 places a step of exactly TMAX a few parts in 1e16 above it. The check now
 allows a rounding of one part in a million.
+
+30. The first step guide stepped over a whole reset and missed offsets
+----------------------------------------------------------------------
+
+The first step guide carried a 20 us sine within about 10 mV below
+``vref``. In the reset bench at ss_cold it let one 0.55 us step, from
+321.03 to 321.58 us, hold the whole trip, pulse and half the discharge, so
+``trip`` never showed high and the bench failed. Its window also sat at
+``vref``, where a comparator with the 15 mV offset sigma of the mismatch
+samples may trip outside it. The guide now senses the comparator's first
+stage, whose output comes within 50 mV of ``left`` about 11 mV before the
+pair balances, so the window follows the pair's offset, and past the
+balance it adds a 2 us sine that keeps the steps near 0.1 us through the
+comparator's delay. The reset bench then gave 7.5968 us at ss_cold against
+7.5967 us at a 1 us largest step.
