@@ -24,19 +24,15 @@ cref     vref    0       10p
 ibench   ibias   0       5n
 cbench   ibias   0       1p
 
-* ─── Clock and reset from the microcontroller ──────────────────────────────
-* 32.768 kHz with 20 ns edges. Reset falls at 1 us, because the Verilog
-* takes its asynchronous reset from an edge, and is released at 100 us.
-vclk     clk_a   0       pulse(0 {vdd} 10u 20n 20n 15.2588u 30.5176u)
-vrst     rst_a   0       pwl(0 {vdd} 1u {vdd} 1.02u 0 100u 0 100.02u {vdd})
-
 * ─── Conversion control ────────────────────────────────────────────────────
-* Inputs switch at half the supply, with no unknown band: an unknown on the
-* way up reads as a second rising edge. Outputs have the edges of a small
-* cell, then 2k of driver and wire to the select drivers.
-ain   [clk_a rst_a pulse] [clk_d rst_d pulse_d] logic_in
+* The clock and the microcontroller's reset are made inside the logic. The
+* pulse input switches at half the supply, with no unknown band, because
+* an unknown on the way up reads as a second rising edge. Outputs have the
+* edges of a register of the standard cells, then 2k of driver and wire to
+* the select drivers.
+ain   [pulse] [pulse_d] logic_in
 
-alogic [clk_d rst_d pulse_d]
+alogic [pulse_d]
 + [si4_d si3_d si2_d si1_d si0_d so6_d so5_d so4_d so3_d so2_d so1_d so0_d tm_d done_d]
 + control
 
@@ -58,6 +54,22 @@ rso2 dso2 selo2 {rdrive}
 rso1 dso1 selo1 {rdrive}
 rso0 dso0 selo0 {rdrive}
 rtm  dtm  tm    {rdrive}
+
+* ─── Step guide ────────────────────────────────────────────────────────────
+* Long steps up to the comparator crossing let the one-shot's latch jump: a
+* 2 us step at ss_cold left a partial reset, and a 2.2 us step at ff_hot
+* took the whole firing in one 258 ns step. Two capacitors off the circuit
+* hold a sine and a cosine of the ramp over a window around the reference,
+* and truncation-error control then keeps steps within about 1 us while
+* the ramp crosses it (0.1 us at the fastest ramps). The sources sense the
+* ramp without loading it.
+.param guide_low = 0.498  guide_high = 0.503  guide_edge = 0.5m  guide_pitch = 0.2m
+bwindow  window  0  v = (1 + tanh((v(ramp) - guide_low) / guide_edge))
++                     * (1 - tanh((v(ramp) - guide_high) / guide_edge)) / 4
+bsine    gsine   0  v = 2 + v(window) * sin((v(ramp) - guide_low) / guide_pitch)
+bcosine  gcosine 0  v = 2 + v(window) * cos((v(ramp) - guide_low) / guide_pitch)
+csine    gsine   0  1p
+ccosine  gcosine 0  1p
 
 * ─── Core ──────────────────────────────────────────────────────────────────
 xcore vdd 0 pd itest vref ibias seli4 seli3 seli2 seli1 seli0

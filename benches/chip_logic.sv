@@ -1,12 +1,10 @@
 // ══════════════════════════════════════════════════════════════════════════
 // chip_logic.sv
-// Conversion control as the chip bench drives it
+// Conversion control with the microcontroller's clock and reset
 // ══════════════════════════════════════════════════════════════════════════
 `timescale 1ns/1ps
 
 module chip_logic (
-  input  logic       clk,
-  input  logic       rst_n,
   input  logic       pulse,
   output logic [4:0] seli,
   output logic [6:0] selo,
@@ -14,6 +12,31 @@ module chip_logic (
   output logic       done
 );
 
+  // ─── Clock and reset ─────────────────────────────────────────────────────
+  // Both are made here rather than in the analog deck. A clock source there
+  // puts four breakpoints in every period, each followed by short steps,
+  // and it reaches no analog block. The reset falls at 1 us so that the
+  // asynchronous reset sees an edge, and is released at 100 us.
+  localparam realtime HALF_PERIOD = 1.0e9 / 32768.0 / 2.0;
+
+  logic clk   = 1'b0;
+  logic rst_n = 1'b1;
+
+  initial begin
+    #1000  rst_n = 1'b0;
+    #99000 rst_n = 1'b1;
+  end
+
+  initial begin
+    #10000;
+    forever begin
+      clk = 1'b1;
+      #HALF_PERIOD clk = 1'b0;
+      #HALF_PERIOD;
+    end
+  end
+
+  // ─── Control ─────────────────────────────────────────────────────────────
   logic        valid;
   logic [3:0]  code;
   logic [15:0] count;
