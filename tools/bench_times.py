@@ -82,11 +82,14 @@ def main(report_path):
         if not os.path.isdir(faults_folder):
             raise TimeError("the report has a faults section but no faults folder")
         print(f"faults check: {checks['faults']['seconds']:.0f} s of wall time")
+        # A fault's time runs from its patch to its last file, or is the sum
+        # of its bench runs where signoff ran them side by side
         faults = {}
         for fault in sorted(os.listdir(faults_folder)):
-            runs = bench_runs(os.path.join(faults_folder, fault, "run", "spec"))
+            folder = os.path.join(faults_folder, fault)
+            runs = bench_runs(os.path.join(folder, "run", "spec"))
             faults[fault] = [sum(count for count, _ in runs.values()),
-                             sum(seconds for _, seconds in runs.values())]
+                             max(run_seconds(folder), sum(seconds for _, seconds in runs.values()))]
         faults_seconds = table("fault", faults)
 
     print(f"bench runs {spec_seconds / 60:.1f} CPU minutes, fault runs "

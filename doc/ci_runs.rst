@@ -1,0 +1,226 @@
+.. ═════════════════════════════════════════════════════════════════════════
+.. ci_runs.rst
+.. Simulator steps, step study and CPU time of CI
+.. ═════════════════════════════════════════════════════════════════════════
+
+CI cost runs
+============
+
+Every timed bench sets its own largest step (TMAX) from the ramp it
+simulates, and lets ngspice's truncation-error control take the short steps
+at the comparator, the one-shot and the reset. Until this change every
+timed bench ran ``tran 1u`` with no TMAX, so no step exceeded 1 us, and a
+2.4 ms period transient held about 3,500 points on a ramp that is a straight
+line between events. This document gives the step rule of each bench, the
+measurement that refuses a record that long steps have spoiled, the step
+study that proves each step, and the CPU time that CI spends.
+
+1. Step rule
+------------
+
+A ramp of 2 to 4 nA into 10 pF rises 0.2 to 0.4 mV/us, so a 10 us step
+moves it by 2 to 4 mV and the ramp itself needs no more than a point every
+10 us. The time goes to the events. At tt a period transient with 10 us
+steps spends about 550 accepted points on the edges of each pulse (300 at
+the rise of ``trip``, ``rst`` and ``pulse`` and the discharge, 250 at the
+fall and the release), with steps down to 10 ps that ``chgtol=1e-16`` and
+``trtol=1`` demand, and about 180 more on the comparator's approach to its
+trip point. A 3.6 ms power transient took 5,366 points at 1 us and 1,426
+at 10 us, but 1,539 at 30 us, because the events then needed more retries.
+
+The comparator's slow approach must be resolved in steps of about 1 us.
+With longer steps the simulator at times skipped its onset and tripped
+0.8 mV early, which moved a period by 0.1% (design note 26), and once at
+ss_cold it stepped over the whole trip, pulse and discharge in one 0.55 us
+step, which the reset bench refused because ``trip`` never rose. The step
+guide, ``benches/step_guide.spice``, is a behavioural source that senses
+``ramp`` and ``vref`` and drives only its own 1 pF capacitor. Within about
+10 mV below ``vref`` it carries a 20 us sine, and above ``vref`` also a 2 us
+sine, so that the truncation error of its capacitor keeps the steps near
+1 us on the approach and near 0.1 us through the comparator's delay.
+Elsewhere it is idle. ``benches/fixture.spice`` includes it, so every bench
+built on the fixture has it.
+
+The period benches also stop once the record holds what the figure needs:
+``stop when`` pauses the transient at the first rise of ``pulse``, its
+fall, the second rise and the second fall, and the run ends 10 us later.
+The old stop time stays as the bound, so a run with fewer pulses still
+fails its measurement. The table below gives each timed bench's step.
+
+=============  ========  ===================================================
+Bench          TMAX      Short steps
+=============  ========  ===================================================
+reading        10 us     step guide, stop after the second whole pulse
+linearity      10 us     step guide, stop after the second whole pulse
+testmode       10 us     step guide, stop after the second whole pulse
+power          10 us     step guide, three pulses for two whole periods
+period16       10 us     step guide
+reset          10 us     step guide, was 20 ns throughout
+model core     10 us     step guide
+powerup        20 us     breakpoints 1 us apart from 20 us before to 5 us
+                         after each expected rise once the gate has settled
+chip           see 4     step guide, clock inside the logic
+comparator     50 ns     unchanged, a small circuit
+one_shot       20 ns     unchanged, a small circuit
+=============  ========  ===================================================
+
+Two other ways of cutting the points per event were tried on the power
+bench at tt and were not adopted. ``chgtol=1e-15`` took 589 points against
+1,426 but shortened the one-shot's pulse from 2.19 to 1.96 us (design note
+28). KLU in the transient moved one period by 2.6% (design note 27).
+
+2. Pulse measurement
+--------------------
+
+``measure.checked_pulses`` reads ``ramp`` and ``rst`` beside ``pulse``. Each
+whole pulse keeps the checks of ``measure.pulses`` (an early end and a
+second firing), and a record fails where
+
+- the ramp falls by more than 1 mV outside a whole pulse, its window
+  widened by a tenth of the pulse's width on each side,
+- ``rst`` passes a quarter of the supply outside such a window,
+- the time points within 10 mV below the ramp's peak before a pulse are
+  spaced wider than the bench's proven limit, or those inside a pulse wider
+  than its limit.
+
+The limits are those that the step study of section 3 proved: 2.5 us and
+0.3 us for the benches on the step guide, whose study runs at the CI step
+reached 2.11 us and 0.20 us, and 20 us and 0.25 us for the power-up bench,
+whose runs reached 19.4 us and 0.21 us. Each bench prints the widest
+spacing of its run as ``widest_near_us`` and ``widest_pulse_us``. The
+tests in ``tests/test_measure.py`` build a record with coarse steps on the
+ramp and fine ones near each crossing, and check that the clean record
+passes and that each of these fails: the case of design review finding 16
+(``rst`` to 1.05 V and the ramp from 0.502 to 0.479 V with no pulse), a
+ramp dip of 3.7 mV with no pulse (while one of 0.2 mV passes), ``rst`` at
+0.5 V with no pulse, a 25 us gap near the threshold against a 6 us limit,
+a 1 us gap inside a pulse against a 0.1 us limit, and records of unequal
+length.
+
+3. Step study
+-------------
+
+Every transient of one run at each corner was run at the CI step and at a
+tenth of it (``--at tmax=...``), and ``tools/step_study.py`` compared the
+figures. The margin of a row is its limit less its figure in the CI run of
+b16db19, and the difference must stay below a tenth of it. The runs were
+made on the tree of this change with ``signoff sim signoff/alc.toml BENCH
+--corner CORNER -j 1``, on a machine that ran other simulations beside
+them, so their times are only a guide.
+
+The table below gives the reading bench at one supply and temperature point
+a corner (``--samples 0 --at vdd=... --at temp=...``), worst point first
+and then the largest change of any of its six points.
+
+=======  ==============  =========  =========  ===========  =============
+Corner   Point           10 us %    1 us %     Largest      Tenth of the
+                                               change %     margin %
+=======  ==============  =========  =========  ===========  =============
+tt       1.98 V, 70 C    0.1815     0.1808     0.0007       0.18
+ss_cold  1.62 V, 0 C     0.1017     0.1013     0.0080       0.18
+ff_hot   1.98 V, 70 C    0.2025     0.2016     0.0009       0.18
+=======  ==============  =========  =========  ===========  =============
+
+The runs took 270, 267 and 264 s at 10 us against 362, 372 and 284 s at
+1 us, and held 15,900 to 16,900 points against 31,000 to 35,000. The
+table below gives the other benches on the fixture.
+
+===========  =======  ===============  ==============  ==============  ========
+Bench        Corner   Figure           10 us           1 us            Tenth of
+                                                                       margin
+===========  =======  ===============  ==============  ==============  ========
+testmode     tt       error_pct        -0.000018       -0.00108        0.02
+testmode     ss_cold  error_pct        0.000116        0.000083        0.02
+testmode     ff_hot   error_pct        0.000131        0.000122        0.02
+linearity    ff_hot   error_pct        0.42065         0.41985         0.058
+power        tt       analog_nw        72.924          72.922          2.7
+reset        ss_cold  time_us          7.5969          7.5967          0.24
+reset        ss_cold  residue_mv       -0.74698        -0.74698        0.13
+period16     tt       period_us        2855.02         2854.99         no row
+period16     ss_cold  period_us        3161.41         3161.43         no row
+period16     ff_hot   period_us        2567.49         2567.51         no row
+===========  =======  ===============  ==============  ==============  ========
+
+The power-up bench compares its 20 us step with 2 us, both with the
+breakpoints near each rise (``signoff sim signoff/alc.toml powerup
+--corner CORNER`` and the same with ``--at tmax=2u``).
+
+=======  ================  =============  ==================  =============
+Corner   rst high, us      Change, us     Period error, %     Change, %
+         20 us / 2 us      (tenth 0.075)  20 us / 2 us        (tenth 0.099)
+=======  ================  =============  ==================  =============
+tt       2.2231 / 2.2103   0.0128         0.00518 / 0.00519   0.00001
+ss_cold  2.1932 / 2.1928   0.0004         0.00554 / 0.00561   0.00007
+ff_hot   2.2576 / 2.2449   0.0127         0.00279 / 0.00281   0.00001
+=======  ================  =============  ==================  =============
+
+At 10 us without the breakpoints the period row changed by 0.105% against
+1 us at tt, over its tenth of 0.099%, because the comparator tripped about
+3 us early on some pulses, which is what the breakpoints prevent. The runs
+held about 19,000 points at 20 us against 66,000 to 70,000 at 2 us, and
+ended at 104.3, 106.5 and 108.6 ms, once four pulses had followed the
+settling time, where they ran to 120 ms before.
+
+4. Chip bench
+-------------
+
+@@CHIP@@
+
+5. Model parameters
+-------------------
+
+The model and model_sweep benches extract the model's parameters from block
+benches at each run's corner, sample, supply and temperature. A model_sweep
+run at 27 C and 1.8 V extracts once, any other run extracts the trim
+condition and its own once each, and the model bench extracts once. The
+cost of one extraction was cut in three places, each checked against the
+old figures run side by side.
+
+- The ramp deck's 13 two-source DC sweeps tried to solve each point from
+  the last one, failed at every point after up to 500 Newton iterations and
+  then stepped gmin from the start. Each code now takes four plain
+  operating points and the capacitance ``.ac``, whose own operating point
+  gives the fifth figure, with ``itl2`` at 100 in place of 500. The figures
+  agree to seven digits, at 0.71 s in place of 4.14 s of analysis a code.
+- The dead-time deck timed three slopes with ``tran 20n`` and 20 ns steps
+  throughout (51,000 points). It now takes a 1 us largest step, about
+  2,800 points, and its records are checked with ``checked_pulses``. It
+  keeps no step guide, because its ramp is driven by an ideal current and
+  its trip lies at the comparator's own threshold, and at 10 us the
+  comparator tripped 1.9 us early at ff_hot.
+- The core transient of the model bench takes a 10 us largest step on the
+  fixture's step guide.
+
+Measured side by side outside signoff at a machine load of 4 to 5, a model
+run at tt took 78.5 s against 180.6 s and a model_sweep run at tt, 1.98 V
+and 70 C took 132.5 s against 319.4 s. The gate-step transient keeps its
+2 us largest step, because its step count is set by the truncation error at
+any largest step from 2 to 200 us and at 20 us ``step_off`` drifted by 1.2%.
+
+The table below gives the step study of the model bench's core transient
+(``signoff sim signoff/alc.toml model --corner tt,ss_cold,ff_hot --samples
+0``, and the same with ``--at tmax=1u``), and of its dead-time deck from
+runs with the first form of the step guide, which was keyed on ``vref``
+(``--at tmax_dead=0.1u``), whose change is against those runs at the CI
+steps (-0.01584, -0.00215 and -0.03500%). The form of the guide moved the
+ss_cold figure by 0.008%, at both steps alike. A tenth of the
+model_agreement row's margin is 0.046%.
+
+=======  ===========  ===========  ===========  ===========  ===========
+Corner   CI steps, %  Core at      Change, %    Dead deck    Change, %
+                      1 us, %                   at 0.1 us
+=======  ===========  ===========  ===========  ===========  ===========
+tt       -0.01584     -0.01575     0.00009      -0.01709     0.00125
+ss_cold  -0.01050     -0.01053     0.00003      -0.00247     0.00031
+ff_hot   -0.03481     -0.03478     0.00003      -0.03604     0.00104
+=======  ===========  ===========  ===========  ===========  ===========
+
+The model_sweep figure is no good measure of the step: with the same
+parameters and only the threshold raised by 1 uV, about 0.0002% of a
+period, the figure at tt, 1.98 V and 70 C went from 0.668% to 0.529%,
+because every changed reading moved by exactly one clock. Its step study
+therefore compares the model's period, the quantity that the sweep
+counts, at each of the 13 codes at both ends of the window with the trim
+and the run parameters. With the dead-time deck at 0.1 us it moved by at
+most 0.008%, and with the gate steps at 0.2 us by nothing, against a tenth
+of the reading_model row's margin of 0.12%.
