@@ -175,6 +175,21 @@ def widest_spacing(time, ramp, whole):
     return near, inside
 
 
+def require_true_operating_point(log_path):
+    """Refuse a run whose operating point fell back to a transient one.
+
+    ngspice then starts the transient from a state that drops initial
+    conditions such as the ramp's preset, and leaves slow nodes unsettled.
+    """
+    try:
+        with open(log_path, errors="replace") as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"{log_path}: {error.strerror}")
+    if "Transient op started" in text:
+        raise MeasureError(f"{log_path}: an operating point fell back to a transient one")
+
+
 def mean_period(edges, ramps):
     """Mean spacing of the last ramps + 1 edges."""
     if len(edges) < ramps + 1:

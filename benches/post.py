@@ -63,6 +63,7 @@ def show(name, value):
 
 # ─── Benches ───────────────────────────────────────────────────────────────
 def reading(folder):
+    measure.require_true_operating_point(os.path.join(folder, "run.log"))
     trims = {}
     for path in require(folder, "trim_*.txt", 3):
         code = int(re.search(r"trim_(\d+)", path).group(1))

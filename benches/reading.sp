@@ -27,6 +27,11 @@ set num_threads=1
 * default) for the gmin stepping to complete. Stepping gmin in 20 fixed
 * steps solved that point too, but failed on three mismatch samples at tt.
 * reset restores the options, so both are set again after every reset.
+* At k = 12, ff, 0 C and 1.98 V the operating point at 128 nA still failed
+* every gmin and source step and fell back to a transient one, which lost
+* the ramp's preset. A gmin of 1e-14 S at k = 12 alone solves it. There the
+* input carries 64 to 128 nA and the ramp 2 to 4 nA, against 20 fA through
+* such a conductance across a junction at 2 V.
 option rshunt = 1e15
 option itl1 = 500
 set wr_singlescale
@@ -55,6 +60,9 @@ foreach k 0 7 12
   option rshunt = 1e15
   option itl1 = 500
   option temp = 27
+  if $k = 12
+    option gmin = 1e-14
+  end
   stop when v(pulse) > 0.9
   tran 1u 2.4m 0 $&tmax
   delete all
@@ -89,6 +97,9 @@ foreach k 0 7 12
     option rshunt = 1e15
     option itl1 = 500
     option temp = $row_temp
+    if $k = 12
+      option gmin = 1e-14
+    end
     * Room for two pulses with 12.6 pF on the ramp at ss_cold (MIM high and
     * the drawn group straps at k = 0); 1.3 ramps of 10 pF cut the second.
     let stop = 1.5 * 10e-12 * 0.55 / ($end * 1e-9)

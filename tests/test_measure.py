@@ -213,6 +213,24 @@ def test_widest_spacing_known_answer():
     assert inside == pytest.approx(1.05e-6, rel=0.01)
 
 
+def test_transient_operating_point_is_refused(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Note: Starting source stepping\nNote: Transient op started\n")
+    with pytest.raises(measure.MeasureError, match="transient"):
+        measure.require_true_operating_point(str(log))
+
+
+def test_true_operating_point_passes(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Note: Dynamic gmin stepping completed\n")
+    measure.require_true_operating_point(str(log))
+
+
+def test_missing_log_is_refused(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.require_true_operating_point(str(tmp_path / "run.log"))
+
+
 def test_checked_pulses_refuse_unequal_records():
     time, pulse, ramp, reset = loop_record()
     with pytest.raises(measure.MeasureError):
