@@ -164,7 +164,59 @@ settling time, where they ran to 120 ms before.
 4. Chip bench
 -------------
 
-@@CHIP@@
+The chip bench runs the whole core with the conversion control in
+d_cosim. Its 32.768 kHz clock and the microcontroller's reset are now made
+inside ``benches/chip_logic.sv``, where they reach no analog block and set
+no analog breakpoint. A clock source in the deck put four breakpoints in
+every 30.5 us period, after each of which the simulator restarted at a
+short step. Only ``pulse`` crosses into the logic, through a bridge with
+one threshold at half the supply (design note 3), and the selects cross
+out through bridges with the edges of a sky130_fd_sc_hd dfrtp_1 driving
+the select driver's two gates and about 20 fF of wire (0.31 and 0.19 ns
+rise and fall at tt, 0.61 and 0.30 ns at ss, 0.22 and 0.16 ns at ff),
+then 2 kohm of driver and wire as before.
+
+The table below times the 0.9 nA case at tt both ways, with the same
+10 us largest step and step guide, run side by side with ``ngspice -b``
+on the two decks of the same tree. Both converted to code 6 with a count
+of 385.
+
+================  =======  =======  ==========================
+Clock             CPU s    Points   Points per clock period
+================  =======  =======  ==========================
+analog source     849.9    78,487   41.3
+inside the logic  339.6    20,768   10.9
+================  =======  =======  ==========================
+
+The cases are now 0.9 nA, which ends at k = 6, and 7.2 nA, which ends at
+k = 8, so the whole circuit still moves down one range from reset in one
+case and up one range in the other. The old 15 nA case climbed two ranges
+to k = 9 and needed 39 pulses, where 7.2 nA needs 29 and 0.9 nA needs 19.
+The chip bench keeps its own step guide, a sine and a cosine of
+``v(ramp)`` on two 1 pF capacitors over a window of 0.498 to 0.503 V,
+whose steps follow the ramp's slope. With a plain 10 us step a 2.03 us
+step across the crossing at ss_cold left ``pulse`` at 0.27 V and ``rst`` at
+0.94 V, which ``checked_pulses`` refused, and at ff_hot one 258 ns step took
+a whole firing. Its record is checked with a 10 us limit near the threshold
+and 0.5 us inside a pulse.
+
+The table below gives the step study (``signoff sim signoff/alc.toml chip
+--corner CORNER -j 1``, and the same with ``--at tmax=1u``). Every code and
+count was equal at both steps, and the mean period of the last four ramps
+moved by 0.0022% at most.
+
+=======  ==============  ==============  ===========  ================
+Corner   0.9 nA count,   7.2 nA count,   Change, %    Tenth of the
+         error %         error %                      margin, %
+=======  ==============  ==============  ===========  ================
+tt       385, +5.743     192, +5.469     0            0.43
+ss_cold  431, +18.38     214, +17.55     0            1.16
+ff_hot   343, -5.792     171, -6.067     0            1.16
+=======  ==============  ==============  ===========  ================
+
+At the CI step the six runs took 770, 836 and 804 CPU s for tt, ss_cold
+and ff_hot, both cases together, against about 1,440 s at 1 us, and held
+19,000 to 26,000 points a case against 52,000 to 78,000.
 
 5. Model parameters
 -------------------

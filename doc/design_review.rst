@@ -90,7 +90,9 @@ reset and ranging run documents and in the design notes.
        run ends before the first valid result.
      - serious
      - Inputs of 0.9 nA (ends at k = 6) and 15 nA (ends at k = 9), run
-       until the first valid result.
+       until the first valid result. The transistor bench now converts
+       7.2 nA, which ends at k = 8 after one range up, in place of 15 nA
+       (CI cost run document, section 4).
      - Chip bench at three corners, and the chip sequences in the Icarus
        bench with each corner's periods. Run: right codes at every corner.
    * - 8
@@ -362,3 +364,67 @@ and is adopted (design note 20). KLU in the reading bench, on a copy of
 the tree at commit b01bc37, ran tt, 70 C, 1.98 V in 4.5 minutes against
 5.6 with Sparse 1.3, with 0.2893% against 0.2897%, only 20% faster, and
 was not adopted. CI's time stays an open item.
+
+6. Third round of the plan review
+---------------------------------
+
+A third round read the plan's sections on CI cost and on the work beyond
+the specification after every row of the specification had been met. The
+plan was fixed, and the table below gives each finding with the run that
+covers it. Findings 17 to 19 belong to features not built yet, which stand
+on the open list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Run and status
+   * - 16
+     - A reading run at ff, 0 C, 1.62 V had ``rst`` rise to 1.05 V and the
+       ramp fall from 0.502 to 0.479 V with no pulse, and printed -4.54%
+       as a valid figure, because the pulse measurement watched ``pulse``
+       alone.
+     - serious
+     - ``measure.checked_pulses`` reads ``ramp`` and ``rst`` beside
+       ``pulse`` and refuses a partial reset, a reset without a whole pulse
+       and points near the threshold or in a pulse spaced wider than the
+       step study proved. The step study covers every transient of one run
+       at each corner.
+     - Tests on made-up records of each case, which fail as they must. The
+       step study of the CI cost run document, section 3: every figure
+       within a tenth of its row's margin.
+   * - 17
+     - A start-up aid that pushes current into ``in`` stalls the first
+       ramp, and one released under the reset hold-off reads 1.3 to 1.5%
+       high.
+     - serious
+     - An nfet sink on ``in``, ended at the first pulse or time-out, its
+       release a change of mode with the long hold-off.
+     - Not built yet (open list, ``fast_start``).
+   * - 18
+     - The photodiode's dark current times out a dark conversion at 60 C,
+       and 1% of area mismatch costs 1.2 to 1.9% at 16 pA and 70 C.
+     - serious
+     - A dark conversion that ranges down to 0.3 pA, or an analog
+       subtraction by a matched mirror, with a stated area offset.
+     - Not built yet (open list, ``dark_subtraction``).
+   * - 19
+     - With ``en`` low the comparator's output pfet alone leaks about 2 nA
+       at ff, 70 C, 1.98 V, over the 1 nA aim.
+     - serious
+     - A long-channel high-threshold header or parked stages, ``ibias``
+       cut by a switch, ``vcas`` to vdd, wake as a change of mode.
+     - Not built yet (open list, ``power_down``).
+   * - 20
+     - The chip bench's clock sets four breakpoints every 30.5 us, and 240
+       CPU minutes are the whole 120-minute limit on 2 cores.
+     - moderate
+     - The clock made inside the logic, the selects and ``pulse`` bridged
+       with real edges, and a budget of 200 CPU minutes.
+     - One tt run timed both ways: 339.6 CPU s and 10.9 points per clock
+       period against 849.9 s and 41.3 (CI cost run document, section 4).
+       The budget: see section 5.

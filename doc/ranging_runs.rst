@@ -417,6 +417,48 @@ ff_hot   107.2    277.2    168.4       6.29
   H(0) from 828 to 836. The tt transient's 0-to-1 figure, counted double
   as section 2 does, gives 129.0 ramps. The table has not been changed.
 
+7.4 The 0-to-1 figure on the held mirror
+  The mirror of the tau bench on the extraction, with ``selo[6]`` stepped
+  from k = 1 to 0 at 1 ms and back at 601 ms, a 1 ms largest step and the
+  settled values from an operating point at each code, was run at each
+  corner on a scratch configuration outside the project. Each figure
+  below is tau in ms. "Law" is a straight-line fit of ln(w - 1) from 5 to
+  600 ms after each change, with w the settled output current over the
+  momentary one, and "bench" the settling bench's arithmetic on the same
+  record.
+
+  =====================  ==============  ==============  =========
+  Case                   1 to 0          0 to 1          .ac at
+                         law / bench     law / bench     k = 1
+  =====================  ==============  ==============  =========
+  tt                     240.4 / 240.7   244.3 / 245.1   245.9
+  ss_cold                231.9 / 231.7   235.1 / 235.6   236.7
+  ff_hot                 277.9 / 276.0   291.1 / 288.7   284.3
+  ff_hot, group held     277.8 / 276.0   283.1 / 283.7   284.3
+  tt, vcas held          240.4 / 240.7   244.3 / 245.0   245.9
+  =====================  ==============  ==============  =========
+
+  The held mirror follows the ``.ac`` figure in both directions at tt and
+  ss_cold, within about 1%. A photocurrent step of 8% and one of 0.5% at
+  k = 1 gave 244.2 and 245.3 ms, and the momentary time constant stayed
+  within 1% from 5 to 600 ms, so the size of the step is not the cause.
+  Holding ``vcas`` changed nothing, as it is back at its level within
+  1 ms. Only at ff_hot does the deselected group node, which climbs from
+  0.44 to 1.98 V in about 170 ms, add 2.8% to the 0-to-1 figure, and
+  holding it brings the figure to 283.1 ms. A sawtooth of 0 to 0.5 V every
+  5.4 ms on the output moved the gate's fit by 1% at 200 us and at 20 us
+  steps alike. The held mirror therefore does not reproduce the core's
+  261.1 ms at tt, nor the 150 ms schedule's figures, and the difference
+  must come from what only the core holds: the comparator and one-shot on
+  the bias cell that also sets ``vcas``, the real reset, or the pulse
+  edges. A charge of fixed size at every pulse would scale with the period
+  and leave tau unchanged, so the cause has a slow dynamics of its own.
+  The model keeps the ``.ac`` figure, which the held mirror and the core's
+  1-to-0 transient (240.4 against 239.8 ms at tt) confirm. A core run of
+  the 600 ms schedule at tt with its waveforms recorded was started and had
+  not finished within the time of this study, and ss_cold and ff_hot were
+  not run, so the core's 0-to-1 figure stays open.
+
 8. Logic bench around the model
 -------------------------------
 
