@@ -276,3 +276,95 @@ counts, at each of the 13 codes at both ends of the window with the trim
 and the run parameters. With the dead-time deck at 0.1 us it moved by at
 most 0.008%, and with the gate steps at 0.2 us by nothing, against a tenth
 of the reading_model row's margin of 0.12%.
+
+6. Planted faults
+-----------------
+
+Each fault reruns its row at every corner that the row lists, so each is
+aimed at the shortest bench that catches it. The one-shot's wide timing
+capacitor fails reset_time on the reset bench, one run at ss_cold, which
+now takes 0.5 CPU minutes with a 10 us largest step in place of 20 ns
+steps throughout. The ramps32 slip fails the logic bench in Icarus. The
+single test switch must move a figure of the model, and it fails
+reading_model through 12 model_sweep runs. The model agreement row at
+1.6 nA does not see it, because the switch's leakage is about 0.06% of that
+current, so it keeps the model sweep, whose runs are now about 2.4 times
+cheaper. The drawn array's fault fails LVS. The configuration lists the
+benches longest first.
+
+7. CPU time and the budget
+--------------------------
+
+The table below gives the bench time summary that ``.ci/run`` printed in
+the CI run of commit 4101a84 on 8 cores, beside the CI run of b16db19 as
+the ALC architecture plan, section 9, gives it and the budget of that
+section. A run's time runs from signoff's first command file to the last
+write in its folder, and the chip bench's two decks are added up. The
+summary now times the command benches and the faults too, and ``.ci/run``
+prints the CPU time of every process that it waited for. The runs' times
+are wall times, which exceed their CPU time where more simulators ran than
+the machine had cores, as in this run, where the settling study ran beside
+CI. Their sum, 410.6 minutes, therefore lies above the 328.1 CPU minutes
+that the processes used.
+
+==========================  ====  ==============  ==============  ======
+Bench                       Runs  CPU minutes     CPU minutes     Budget
+                                  b16db19         4101a84
+==========================  ====  ==============  ==============  ======
+reading                     32    233             166.6           40
+chip                        6     144             58.0            50
+model_sweep and model       35    about 100       86.9            30
+powerup                     3     66              13.9            15
+planted faults              4     about 50        21.5            25
+ratio                       390                   20.9
+leakage                     13                    18.8
+noise                       3                     10.1
+flow                        1                     4.9
+testmode                    3                     3.9
+other benches                                     5.4
+sum of the runs                   664             410.6
+CPU time of .ci/run                               328.1           200
+==========================  ====  ==============  ==============  ======
+
+That run took 60 minutes from the clone to the last line, the spec check
+2,888 s and the faults 644 s of wall time, and used 328.1 CPU minutes in
+all against the budget of 200. Two reading points gave no value in it. At
+ff_hot, 0 C and 1.98 V the operating point at k = 12 and 4 nA fell back to
+a transient one, which lost the ramp's preset, and two mismatch samples at
+tt, 0 C and 1.62 V had points 2.89 and 3.18 us apart near the threshold
+against the 2.5 us proven, because their comparators tripped above the
+first stage's balance, outside the first window of the step guide. The
+commit after it solves the k = 12 points with a gmin of 1e-14 S there,
+refuses any reading run whose operating point falls back, and widens the
+guide's window to about 20 mV; the step study of section 3 ran with the
+narrower window.
+
+The reading bench alone takes about 167 CPU minutes, more than four times
+its budget. A reading run is nine transients, and each needs two whole
+pulses for one period. At the CI step about 750 of the 1,700 to 2,000 time
+points of a transient, and most of its time, go to each pulse: the
+comparator's approach, which must be resolved in steps of about 1 us
+(design note 26), and the edges, which the charge tolerance holds to
+picosecond steps (design note 28). The 32 runs are fixed by the locked
+rows, and the three trims of a run, a third of its transients, repeat in
+each of a corner's four supply and temperature runs, because benches share
+no results. The attempts on the budget were:
+
+1. A 10 us largest step alone took the power bench from 88 to 27 s of
+   ngspice time at tt, but tripped the comparator early on some pulses,
+   moving a period by up to 0.12% and the reading row's points by as much
+   (section 1).
+2. ``chgtol=1e-15`` halved the time again but shortened the one-shot's
+   pulse by 10% (design note 28). KLU moved a period by 2.6% (design note
+   27). Neither was adopted.
+3. The step guide, the stop after the second whole pulse and the clock in
+   the chip bench's logic, with the model's extraction made cheaper. The
+   reading bench went from 233 to 167 CPU minutes, the chip bench from 144
+   to 58, the model benches from about 100 to 87 and the power-up bench from
+   66 to 14, and CI from 112 minutes and 664 CPU minutes to 60 minutes and
+   328 CPU minutes.
+
+CI is therefore inside its 120-minute limit on 8 cores, but not inside the
+30 minutes and 200 CPU minutes of the plan, and on 2 cores it would take
+about 165 minutes. The ``ci_time`` row stays on the open list with these
+figures.

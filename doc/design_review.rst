@@ -326,44 +326,26 @@ table below gives each repair with the run or test that shows it.
 5. CPU time of CI
 -----------------
 
-The table below rebuilds the plan's CPU budget from the CI run of commit
-c6646ee on 8 cores, as the bench time summary of ``.ci/run`` printed it,
-beside the figures of the CI run of 32b151d. A run's time runs from the
-writing of its deck to the last write of its log, so queueing is left out.
-The chip bench's time is that of its two ngspice runs, which run side by
-side. The summary leaves out the command benches (model_sweep, model,
-logic, flow and leakage), whose runs it does not time.
+The table below rebuilds the CPU table beside the budget of the ALC
+architecture plan, section 9, from the bench time summary that ``.ci/run``
+printed in the CI run of commit 4101a84 on 8 cores, which used 328.1 CPU
+minutes in all. A run's time runs from signoff's first command file to the
+last write in its folder, and includes waiting for a core where more
+simulators ran than there were cores. The CI cost run document, section 7,
+gives the rest of the summary and the attempts on the budget.
 
-=========  ====  ===========  ===========  ==================
-Bench      Runs  CPU minutes  CPU minutes  Plan's CPU minutes
-                 c6646ee      32b151d
-=========  ====  ===========  ===========  ==================
-reading    32    131.7        143.4        120
-chip       6     132.3        89.0         40
-powerup    3     61.5         50.4
-ratio      390   15.0         16.0         20
-noise      3     6.3          6.3
-testmode   3     3.1          5.2
-reset      1     2.6          3.6
-supply     12    1.7          1.5
-power      1     0.8          1.3
-linearity  1     1.1          1.1
-=========  ====  ===========  ===========  ==================
-
-In the CI run of c6646ee the spec check of the ALC configuration took
-3687 s of wall time, its three planted faults 1395 s, the whole ``signoff
-run`` of it 5083 s, and the whole of ``.ci/run`` 86 minutes from the clone
-to the last line, against the aim of 30 and the limit of 120. A settling
-transient of 50 minutes of one core ran beside it outside CI. The model
-sweep's 32 runs took about 3.5 minutes each, most of it the two
-extractions of the model's parameters (trim and run conditions), and the
-chip bench's runs took about 22 minutes each against about 15; why they
-rose was not traced. Two changes were tried for the time. KLU in
-the model's mirror sweeps took the ramp deck from about 2 minutes to 45 s
-and is adopted (design note 20). KLU in the reading bench, on a copy of
-the tree at commit b01bc37, ran tt, 70 C, 1.98 V in 4.5 minutes against
-5.6 with Sparse 1.3, with 0.2893% against 0.2897%, only 20% faster, and
-was not adopted. CI's time stays an open item.
+=====================  ====  ===========  ===========  ======
+Bench                  Runs  CPU minutes  CPU minutes  Budget
+                             b16db19      4101a84
+=====================  ====  ===========  ===========  ======
+reading                32    233          166.6        40
+chip                   6     144          58.0         50
+model_sweep and model  35    about 100    86.9         30
+powerup                3     66           13.9         15
+planted faults         4     about 50     21.5         25
+every other bench            about 70     64.0         40
+CPU time of .ci/run          664          328.1        200
+=====================  ====  ===========  ===========  ======
 
 6. Third round of the plan review
 ---------------------------------
