@@ -34,11 +34,14 @@ With longer steps the simulator at times skipped its onset and tripped
 ss_cold it stepped over the whole trip, pulse and discharge in one 0.55 us
 step, which the reset bench refused because ``trip`` never rose. The step
 guide, ``benches/step_guide.spice``, is a behavioural source that senses
-``ramp`` and ``vref`` and drives only its own 1 pF capacitor. Within about
-10 mV below ``vref`` it carries a 20 us sine, and above ``vref`` also a 2 us
-sine, so that the truncation error of its capacitor keeps the steps near
-1 us on the approach and near 0.1 us through the comparator's delay.
-Elsewhere it is idle. ``benches/fixture.spice`` includes it, so every bench
+the comparator's first stage and drives only its own 1 pF capacitor. From
+about 20 mV before the pair's balance, where ``first`` comes within
+150 mV of ``left``, it carries a 12 us sine, and past the balance also a
+2 us sine, so that the truncation error of its capacitor keeps the steps
+near 1 us on the approach and near 0.1 us through the comparator's delay.
+Keyed on the pair, the window follows the pair's offset, whose sigma is
+about 15 mV in the mismatch samples, where a window at ``vref`` would miss
+it (design note 30). Elsewhere it is idle. ``benches/fixture.spice`` includes it, so every bench
 built on the fixture has it.
 
 The period benches also stop once the record holds what the figure needs:
@@ -336,8 +339,13 @@ against the 2.5 us proven, because their comparators tripped above the
 first stage's balance, outside the first window of the step guide. The
 commit after it solves the k = 12 points with a gmin of 1e-14 S there,
 refuses any reading run whose operating point falls back, and widens the
-guide's window to about 20 mV; the step study of section 3 ran with the
-narrower window.
+guide's window to about 20 mV. In the CI run of that commit, 0d17312, the
+k = 12 point gave 0.161% and every mismatch sample stayed within 2.18 us,
+but the reading run at ff_hot, 70 C and 1.98 V had two points 2.56 us
+apart near the threshold, where the guide's 20 us sine let the steps grow
+past the 2.5 us limit. The guide's sine was then shortened to 12 us (design
+note 31). The step study of section 3 ran with the first, narrower window
+and the 20 us sine, and its figures stand for steps no longer than those.
 
 The reading bench alone takes about 167 CPU minutes, more than four times
 its budget. A reading run is nine transients, and each needs two whole

@@ -381,3 +381,12 @@ pair balances, so the window follows the pair's offset, and past the
 balance it adds a 2 us sine that keeps the steps near 0.1 us through the
 comparator's delay. The reset bench then gave 7.5968 us at ss_cold against
 7.5967 us at a 1 us largest step.
+
+31. The guide's sine let a step grow past the proven spacing
+------------------------------------------------------------
+
+In the CI run of commit 0d17312 the reading run at ff_hot, 70 C and 1.98 V
+refused its record: two time points 2.56 us apart near the threshold
+against the 2.5 us that the step study proved, where the study's runs
+reached 2.11 us. The guide's 20 us sine holds the steps near a tenth of its
+period but not below it at every point. The sine now has a 12 us period.
