@@ -344,8 +344,18 @@ k = 12 point gave 0.161% and every mismatch sample stayed within 2.18 us,
 but the reading run at ff_hot, 70 C and 1.98 V had two points 2.56 us
 apart near the threshold, where the guide's 20 us sine let the steps grow
 past the 2.5 us limit. The guide's sine was then shortened to 12 us (design
-note 31). The step study of section 3 ran with the first, narrower window
-and the 20 us sine, and its figures stand for steps no longer than those.
+note 31). In the same run the mismatch sample 2 at tt and 1.62 V,
+at 0 and 70 C, was refused: at the second pulse of its 16 pA transient one
+26 ns step held the comparator's trip and the pulse's rise, the pulse ended
+after 14 ns and left the ramp at 0.27 V, the latch jump of design review
+finding 16, which ``checked_pulses`` caught as an early end (design note
+32). With the 12 us sine, ``signoff sim signoff/alc.toml reading --corner
+tt --samples 5 --at vdd=1.62 --at temp=0`` met every sample (0.450% at
+most, widest spacing near the threshold 1.46 us), and the point at
+ff_hot, 70 C and 1.98 V gave 0.202% with 1.19 us. ``.ci/run`` was not run
+on that head. The step study of section 3 ran with the first, narrower
+window and the 20 us sine, and its figures stand for steps no longer than
+those.
 
 The reading bench alone takes about 167 CPU minutes, more than four times
 its budget. A reading run is nine transients, and each needs two whole

@@ -390,3 +390,17 @@ refused its record: two time points 2.56 us apart near the threshold
 against the 2.5 us that the step study proved, where the study's runs
 reached 2.11 us. The guide's 20 us sine holds the steps near a tenth of its
 period but not below it at every point. The sine now has a 12 us period.
+
+32. A mismatch sample's one-shot jumped within a 26 ns step
+-----------------------------------------------------------
+
+In the CI run of commit 0d17312 sample 2 at tt and 1.62 V was refused at 0
+and at 70 C. In its 16 pA transient one 26 ns step, from 3166.18 to
+3166.21 us, held the comparator's trip and the rise of the pulse, the
+pulse ended 14 ns later, and the ramp stopped at 0.27 V. The pulse check
+refused the record as an early end, as design review finding 16 asks. The
+comparator of that sample trips before its first stage balances, so the
+guide's fine sine, which starts at the balance, was not on. With the
+guide's approach sine shortened to 12 us the same point met all five
+samples in a ``signoff sim`` run. The cause of the jump inside so short a
+step was not traced, and the 70 C point was not rerun.

@@ -37,23 +37,31 @@ The table below gives each row of the specification and the project's own
 rows with two figures. The first is the one this README gave for commit
 b16db19, which came from the CI run of commit 0e3851c (b16db19 changed only
 the model sweep's handling of lost readings, and its own CI run left no
-figures on record). The second comes from the CI run of commit @@RUN@@, the
-delivery that gave every timed bench its own largest step (`.ci/run` on a
+figures on record). The second comes from the CI run of commit 4101a84, the
+delivery that gave every timed bench its own largest step, except the
+reading rows, which come from the later runs named in the table (`.ci/run` on a
 fresh clone with an empty HOME and the shared lock beside it, which runs
 `signoff run` on `signoff/alc.toml` and `signoff/mirror_array.toml`). In
 both runs mirror_array was simulated from its Magic extraction
 (capacitance only) and every other block from its schematic netlist. The
 chip bench now converts 0.9 nA (ends at k = 6) and 7.2 nA (ends at k = 8)
 in place of 15 nA (ends at k = 9), so that the high case climbs one range.
-The datasheet, section 4, gives every row at each corner.
+Neither CI run of this delivery ended in SIGNOFF PASS. In the run of
+4101a84 one reading point fell back to a transient operating point and two
+mismatch samples spaced their points wider than the step study proved, and
+in the run of 0d17312 one point did the latter and one mismatch sample
+(tt, 1.62 V, both temperatures) had a one-shot glitch that the pulse check
+refused. The head shortens the step guide's sine, and `.ci/run` was not
+run on it (CI cost run document, section 7). The datasheet, section 4,
+gives every row at each corner.
 
-| Row | Limit | b16db19 (run of 0e3851c) | @@RUN@@ | Source | Corners |
+| Row | Limit | b16db19 (run of 0e3851c) | 4101a84 | Source | Corners |
 |---|---|---|---|---|---|
 | Conversion from reset, tt | within 10% | +5.74% (0.9 nA, k = 6), +5.29% (15 nA, k = 9) | +5.743% (0.9 nA, k = 6), +5.469% (7.2 nA, k = 8) | extracted array | tt |
 | Conversion from reset | within 30% | +18.38% (ss_cold), -6.16% (ff_hot), right codes | +18.38% (ss_cold), -6.067% (ff_hot), right codes | extracted array | all |
 | Linearity at ratio 128 | within 1% | +0.42% | +0.421% | extracted array | ff_hot |
-| Reading error after trim | at most 2% (stretch 1%) | 0.10 to 0.20% at all 12 points | @@READING@@ | extracted array | all, at 0 and 70 C, 1.62 and 1.98 V |
-| Reading error, mismatch | at most 2% | 0.83% (sample 3, 70 C, 1.98 V) | @@MISMATCH@@ | extracted array | tt, 5 samples |
+| Reading error after trim | at most 2% (stretch 1%) | 0.10 to 0.20% at all 12 points | 0.097 to 0.181% at 11 points in the CI run of 0d17312; the 12th (ff_hot, 70 C, 1.98 V) 0.202% on the head by `signoff sim` | extracted array | all, at 0 and 70 C, 1.62 and 1.98 V |
+| Reading error, mismatch | at most 2% | 0.83% (sample 3, 70 C, 1.98 V) | 0.835% (sample 3, 70 C, 1.98 V) in the CI run of 0d17312, where sample 2 at 1.62 V was refused (a one-shot glitch); at 0 C and 1.62 V all five samples 0.450% at most on the head by `signoff sim` | extracted array | tt, 5 samples |
 | Reading error, model, 16 pA to 128 nA at N = 4 and 32 | at most 2% (stretch 1%) | 0.49 to 0.78% at the 12 points | at most 0.78% (ss_cold, 70 C, 1.98 V, N = 4) | model | all, at 0 and 70 C, 1.62 and 1.98 V |
 | Reading error, model, mismatch | at most 2% | 1.10% (sample 5, 70 C, 1.98 V) | 1.10% | model | tt, 5 samples |
 | Model agreement, period at 1.6 nA | within 0.5% | -0.015% (tt), -0.011% (ss_cold), -0.036% (ff_hot) | -0.016% (tt), -0.011% (ss_cold), -0.035% (ff_hot) | model against extracted array | all |
