@@ -12,7 +12,6 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 import firmware  # noqa: E402
 import measure   # noqa: E402
 
-LOGIC_LEVEL = 0.9
 
 # Widest spacing of time points near the threshold and inside a pulse that
 # the step study proved, in seconds (CI cost run document, section 3). Its

@@ -135,6 +135,12 @@ def loop_record(period=400e-6, width=2e-6, ramps=3, coarse=5e-6, fine=0.05e-6):
     return time, pulse, ramp, reset
 
 
+def without(record, start, stop):
+    """The record with its time points between start and stop left out."""
+    keep = [index for index, t in enumerate(record[0]) if not start < t < stop]
+    return [[column[index] for index in keep] for column in record]
+
+
 def check(record, near_step=6e-6, pulse_step=0.1e-6):
     time, pulse, ramp, reset = record
     return measure.checked_pulses(time, pulse, ramp, reset, 1.8, near_step, pulse_step)
@@ -186,27 +192,21 @@ def test_reset_without_pulse_fails():
 
 
 def test_wide_points_near_threshold_fail():
-    time, pulse, ramp, reset = loop_record()
-    keep = [index for index, t in enumerate(time) if not 770e-6 < t < 790e-6]
-    record = [[column[index] for index in keep] for column in (time, pulse, ramp, reset)]
+    record = without(loop_record(), 770e-6, 790e-6)
     assert len(check(record, near_step=30e-6)) == 3
     with pytest.raises(measure.MeasureError, match="near the threshold"):
         check(record)
 
 
 def test_wide_points_inside_pulse_fail():
-    time, pulse, ramp, reset = loop_record()
-    keep = [index for index, t in enumerate(time) if not 398.5e-6 < t < 399.5e-6]
-    record = [[column[index] for index in keep] for column in (time, pulse, ramp, reset)]
+    record = without(loop_record(), 398.5e-6, 399.5e-6)
     assert len(check(record, pulse_step=2e-6)) == 3
     with pytest.raises(measure.MeasureError, match="inside a pulse"):
         check(record)
 
 
 def test_widest_spacing_known_answer():
-    time, pulse, ramp, reset = loop_record()
-    keep = [index for index, t in enumerate(time) if not 398.5e-6 < t < 399.5e-6]
-    record = [[column[index] for index in keep] for column in (time, pulse, ramp, reset)]
+    record = without(loop_record(), 398.5e-6, 399.5e-6)
     whole = check(record, pulse_step=2e-6)
     near, inside = measure.widest_spacing(record[0], record[2], whole)
     assert near == pytest.approx(0.05e-6, rel=0.01)
