@@ -66,6 +66,10 @@ xcore vdd 0 pd itest vref ibias seli4 seli3 seli2 seli1 seli0
 cpulse pulse 0 5f
 
 * The one-shot's latch and delays also balance at mid-rail, and the solver
-* can settle there at ff_hot. A nodeset steers the operating point to the
-* idle latch and then lets go, so the point found is a true DC solution.
-.nodeset v(xcore.xpulse.fire) = 0
+* can settle there. A nodeset, which steers the solver and then lets go,
+* still left fire at 0.75 V and armed at 0.74 V in the k = 12 trim of an ss
+* mismatch sample, where gmin is 1e-14 S, and the first pulse then came
+* 7% wide (design notes). The initial condition holds fire at 0 V through
+* the operating point, where the idle latch is itself a DC solution, and
+* the transient starts from that point with fire free.
+.ic v(xcore.xpulse.fire) = 0

@@ -63,8 +63,12 @@ foreach k 0 7 12
   if $k = 12
     option gmin = 1e-14
   end
+  * Room for two pulses of 3 nA on 12.6 pF (MIM high at ss) after the
+  * preset, with the few per cent of a mismatch sample's mirror and offset;
+  * 2.4 ms cut the second pulse of two ss samples at k = 0.
+  let stop = 1.5 * 10e-12 * 0.55 / 3e-9
   stop when v(pulse) > 0.9
-  tran 1u 2.4m 0 $&tmax
+  tran 1u $&stop 0 $&tmax
   delete all
   stop when v(pulse) < 0.9
   resume

@@ -10,9 +10,9 @@
 .include $ROOT/benches/fixture.spice
 
 * Ramp preset 50 mV below threshold, so that the comparator starts far from
-* balance. The fixture's nodeset steers the one-shot latch to idle, because
-* the operating point can otherwise settle on its metastable point, which a
-* noiseless transient never leaves.
+* balance. The fixture's initial condition holds the one-shot latch idle,
+* because the operating point can otherwise settle on its metastable point,
+* which a noiseless transient never leaves.
 .ic v(ramp) = 0.45
 .save v(ramp) v(vref) v(vdd) v(xcore.trip) v(xcore.rst)
 

@@ -404,3 +404,65 @@ guide's fine sine, which starts at the balance, was not on. With the
 guide's approach sine shortened to 12 us the same point met all five
 samples in a ``signoff sim`` run. The cause of the jump inside so short a
 step was not traced, and the 70 C point was not rerun.
+
+33. The one-shot's latch flipped ahead of the comparator
+--------------------------------------------------------
+
+The CI run of commit 6a8e8be refused two reading runs with the guide's
+12 us sine: at ss_cold, 70 C and 1.62 V the k = 12, 4 nA point, whose
+second pulse ended after 8 ns, and sample 2 at tt, 70 C and 1.62 V, the
+same record as design note 32 with a 16 ns pulse. ``signoff sim`` gave the
+same two records, and three of five samples at ss_cold, 70 C and 1.62 V
+failed too. A rerun of sample 2 with the step held near 1 ns across the
+event and the comparator's and one-shot's nodes saved showed the cause. At
+3184.437 us ``trip`` was 0 V, and the next accepted point, 26 ns later, had
+``fire`` at 1.60 V, ``armed`` at 0 V and the ramp discharged to 0.30 V,
+with ``trip`` still 0 V; 7 ns later the latch fell back. With short steps
+the comparator snapped 0.235 us later: the level-sense node rose over about
+1 us to the buffer's threshold, and ``trip`` went from 0.1 mV to 0.83 V in
+50 ns. The steps before the jump were 0.11 to 0.23 us, and the jump came on
+a step about an eighth of that, which fits a rejected step across the snap:
+ngspice starts the retry's Newton iteration from the rejected solution, in
+which the latch had flipped, and at the shorter step the flipped latch, fed
+by a low ``trip``, is still a solution. More Newton iterations a step
+(``itl4`` 40) gave the same record, so it was not a non-convergence. The
+trip of that sample came with the first stage 7.4 mV short of its balance,
+where the guide's 2 us sine had a tenth of its amplitude. The fix is a
+second guide element on the level-sense node, which carries a 0.3 us sine
+from 0.25 V on, so steps of 12 to 26 ns lead into the snap. Its gate is
+linear and clipped: a tanh gate's tail, a few uV on the node's idle level,
+held the steps near 75 ns through the whole ramp. Rerun with it, the four
+records that had ended early (tt sample 2; ss_cold nominal and samples 2
+and 4) gave two whole pulses in every transient but the trims of note 34. It adds about 55
+points to each pulse, and a reading run of sample 2 took 18,630 points
+against 17,012.
+
+34. The trim transient cut the second pulse of two samples
+----------------------------------------------------------
+
+At ss_cold, 70 C and 1.62 V, samples 4 and 5 of the reading bench held
+one pulse in the 2.4 ms trim transient at k = 0: with 3 nA on the MIM's
+high end and the sample's mirror and offset the period came to 2.13 to
+2.17 ms after a first pulse at 233 to 271 us. The trims are at 27 C and
+1.8 V in every run, so they stop by the formula of the readings, a
+period and a half of 0.55 V on 10 pF, 2.75 ms, and the stop after the
+second whole pulse ends them as before.
+
+35. The operating point left the one-shot's latch at mid-rail
+-------------------------------------------------------------
+
+With the level-sense guide of note 33 in the deck, the k = 12 trim of
+sample 4 at ss_cold found its operating point with ``fire`` at 0.751 V,
+``armed`` at 0.743 V and ``rst`` at 18 mV, the latch's metastable point,
+although the fixture carried a nodeset of 0 V on ``fire``. Without the
+guide the same sample had found the idle latch, so the point depends on
+the solver's path, here gmin stepping at 1e-14 S. The noiseless transient
+held the latch there until the comparator tripped at 248 us, and that
+first pulse came 2.624 us wide against 2.452 us for the second, which the
+pulse check refused as an early end of the second. A nodeset steers the
+solver only in its first iterations. The fixture now holds ``fire`` at 0 V
+with an initial condition through the operating point, where the idle
+latch is itself a DC solution, and the same operating point then gave
+``fire`` at 0 V, ``armed`` at 1.8 V and ``rst`` at 0.1 uV. The reset run
+document's comparison of the two presets (section 10) found the same
+figures either way.
