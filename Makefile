@@ -23,18 +23,23 @@ build/cells/%.spice: cells/%.sch
 	  -o build/cells -N $*.spice $< > build/cells/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || (echo "netlist of $* has no .subckt line"; exit 1)
 
-# the mirror array, drawn in a second. Magic exits 0 after a script error,
+# drawn cells, each by its own script. Magic exits 0 after a script error,
 # so the GDS is removed first and a missing one fails the target
-layout: build/layout/mirror_array.gds
+DRAWN    := mirror_array
+LAYOUTS  := $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
 
-build/layout/mirror_array.gds: layout/mirror_array.tcl layout/placement.tcl
+layout: $(LAYOUTS)
+
+build/layout/mirror_array.gds: layout/placement.tcl
+
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mirror_array.tcl \
-	  < /dev/null > build/layout/mirror_array.log 2>&1 \
-	  || (cat build/layout/mirror_array.log; exit 1)
-	@grep -E '^(centroid|array)' build/layout/mirror_array.log
-	@test -s $@ || (grep -A3 Error build/layout/mirror_array.log; exit 1)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl \
+	  < /dev/null > build/layout/$*.log 2>&1 \
+	  || (cat build/layout/$*.log; exit 1)
+	@grep -E '^(centroid|array|block)' build/layout/$*.log || true
+	@test -s $@ || (grep -A3 Error build/layout/$*.log; exit 1)
 
 # the chip bench runs the control in ngspice's d_cosim through Icarus
 logic: build/rtl/chip_logic.vvp

@@ -19,7 +19,7 @@ files. The figures below come from the commands of section 1.
     make layout                                               # 0.9 s
     signoff extract signoff/mirror_array.toml mirror_array    # 15 to 18 s
     signoff run signoff/mirror_array.toml                     # 40 to 50 s
-    $PYTHON_EXE layout/plot.py                                # 0.4 s
+    $PYTHON_EXE layout/plot.py mirror_array                   # 0.4 s
 
 ``make layout`` writes ``build/layout/mirror_array.gds`` and prints the
 centroids and the size. Within ``signoff run``, partly in parallel, DRC

@@ -1,6 +1,6 @@
 # ══════════════════════════════════════════════════════════════════════════
 # plot.py
-# Draws the mirror array layout PNG from its GDS
+# Draws a drawn cell's layout PNG from its GDS
 # ══════════════════════════════════════════════════════════════════════════
 import os
 import sys
@@ -8,22 +8,22 @@ import sys
 import klayout.lay as lay
 
 # ─── Files ─────────────────────────────────────────────────────────────────
-GDS    = "build/layout/mirror_array.gds"
-PNG    = "doc/mirror_array_layout.png"
 COLORS = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
 # ─── View ──────────────────────────────────────────────────────────────────
-WIDTH  = 1400   # pixels; about 0.35 um a pixel across the block
+WIDTH  = 1400   # pixels; about 0.35 um a pixel across the mirror array
 HEIGHT = 1060
 # Cuts and implants blur the picture at this scale
 HIDDEN = {"licon1", "mcon", "via", "via2", "nsdm", "psdm", "npc"}
 
 
-def main():
-    if not os.path.exists(GDS):
-        sys.exit(f"{GDS} is missing; run make layout first")
+def main(cell="mirror_array"):
+    gds = f"build/layout/{cell}.gds"
+    png = f"doc/{cell}_layout.png"
+    if not os.path.exists(gds):
+        sys.exit(f"{gds} is missing; run make layout first")
     view = lay.LayoutView()
-    view.load_layout(GDS)
+    view.load_layout(gds)
     view.load_layer_props(COLORS)
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -36,9 +36,9 @@ def main():
         layer.next()
     view.max_hier()
     view.zoom_fit()
-    view.save_image(PNG, WIDTH, HEIGHT)
-    print(f"{PNG}: {os.path.getsize(PNG) // 1024} kB")
+    view.save_image(png, WIDTH, HEIGHT)
+    print(f"{png}: {os.path.getsize(png) // 1024} kB")
 
 
 if __name__ == "__main__":
-    main()
+    main(*sys.argv[1:2])
