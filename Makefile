@@ -25,12 +25,16 @@ build/cells/%.spice: cells/%.sch
 
 # drawn cells, each by its own script. Magic exits 0 after a script error,
 # so the GDS is removed first and a missing one fails the target
-DRAWN    := mirror_array
+DRAWN    := mirror_array comparator one_shot reset_switch ramp_cap bias \
+            input_switch select_driver
 LAYOUTS  := $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
 
 layout: $(LAYOUTS)
 
 build/layout/mirror_array.gds: layout/placement.tcl
+build/layout/one_shot.gds: layout/one_shot_placement.tcl
+build/layout/input_switch.gds: layout/input_switch_placement.tcl
+build/layout/select_driver.gds: layout/select_driver_placement.tcl
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
