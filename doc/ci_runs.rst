@@ -41,8 +41,14 @@ about 20 mV before the pair's balance, where ``first`` comes within
 near 1 us on the approach and near 0.1 us through the comparator's delay.
 Keyed on the pair, the window follows the pair's offset, whose sigma is
 about 15 mV in the mismatch samples, where a window at ``vref`` would miss
-it (design note 30). Elsewhere it is idle. ``benches/fixture.spice`` includes it, so every bench
-built on the fixture has it.
+it (design note 30). A second element senses the comparator's level-sense
+node, which rises over about 1 us to the output buffer's threshold before
+``trip`` snaps high within about 50 ns, and from 0.25 V on carries a
+0.3 us sine, so that steps of 12 to 26 ns lead into the snap. Without it a
+step of 14 to 26 ns after steps of 0.1 to 0.2 us held the one-shot's latch
+flipped with the comparator still low (design note 33). It adds about 55
+points to each pulse. Elsewhere both are idle. ``benches/fixture.spice``
+includes the guide, so every bench built on the fixture has it.
 
 The period benches also stop once the record holds what the figure needs:
 ``stop when`` pauses the transient at the first rise of ``pulse``, its
@@ -381,6 +387,20 @@ no results. The attempts on the budget were:
    to 58, the model benches from about 100 to 87 and the power-up bench from
    66 to 14, and CI from 112 minutes and 664 CPU minutes to 60 minutes and
    328 CPU minutes.
+
+4. The truncation tolerance, ``trtol``, at 3 and 7 against 1, on the power
+   bench at tt with the level-sense guide of design note 33
+   (``signoff sim`` with a scratch copy of the configuration). The run held
+   1,715 and 1,072 points against 3,108 and took 36 and 27 s of CPU
+   against 60 s, and the period moved by -0.013% and -0.021%. But the
+   one-shot's pulses came 1.95 to 1.99 us wide at 3 and 1.81 to 1.91 us at
+   7, against 2.16 to 2.19 us at 1 and 2.10 to 2.20 us in the one-shot's
+   own bench at 20 ns steps, so the starved timing ramps are not resolved.
+   The reading bench at 7 gave about 7,000 points a run against 19,700
+   at tt, but pulses 1.66 to 2.08 us wide in one run, a pulse of 2 to
+   3 ns just ahead of a whole one in three transients, and an early end,
+   which the pulse check refused, in each of the four runs that finished.
+   Not adopted.
 
 CI is therefore inside its 120-minute limit on 8 cores, but not inside the
 30 minutes and 200 CPU minutes of the plan, and on 2 cores it would take
