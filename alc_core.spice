@@ -1,6 +1,6 @@
 * ══════════════════════════════════════════════════════════════════════════
 * alc_core.spice
-* ALC analog core with estimated wire loads
+* ALC analog core with estimated wire loads between blocks
 * ══════════════════════════════════════════════════════════════════════════
 .subckt alc_core vdd vss pd itest vref ibias
 + seli[4] seli[3] seli[2] seli[1] seli[0]
@@ -30,7 +30,8 @@ xreset   vdd vss ramp rst reset_switch
 
 * ─── Estimated wire loads ──────────────────────────────────────────────────
 * Routing estimates at 0.1 fF/um of metal, for the wires between blocks.
-* The drawn mirror array brings its own wiring on in from its extraction.
+* Each leaf's extraction carries only the wiring inside it, so all of these
+* stay until a drawn top level joins the blocks.
 cw_pd     pd     vss   50f
 cw_itest  itest  vss   50f
 cw_ramp   ramp   vss  200f

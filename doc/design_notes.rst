@@ -466,3 +466,20 @@ latch is itself a DC solution, and the same operating point then gave
 ``fire`` at 0 V, ``armed`` at 1.8 V and ``rst`` at 0.1 uV. The reset run
 document's comparison of the two presets (section 10) found the same
 figures either way.
+
+36. The drawn ramp capacitor came 4.4% above its schematic
+----------------------------------------------------------
+
+The first power run with every leaf cell simulated from its extraction
+(``signoff sim signoff/alc.toml power --corner tt``) found a period of
+1735 us against 1658 us and ended with two pulses, short of the three it
+needs. The drawn ramp capacitor gave 10.595 pF at tt in its own row against
+10.15 pF from the schematic's eight 25 um units, because Magic extracts
+about 55 fF between the plates of each unit beside the model's own
+perimeter term. The trim removes it from the readings, but the untrimmed
+conversion rows (+5.7% at tt against 10%) would have moved by as much. The
+units are now drawn and listed in the schematic 24.45 um square, and the
+extraction gives 10.138 pF at tt, 11.335 pF at ss_cold and 9.007 pF at
+ff_hot. The ramp capacitor's row holds the MIM spread of 12% about
+10.15 pF with no allowance for the fringe. The power run then gave a
+period of 1663.8 us and 73.54 nW.

@@ -5,12 +5,15 @@
 
 # ─── Pitches ───────────────────────────────────────────────────────────────
 # Lengths in um from the lower left of the first unit's bottom plate. The
-# kit's unit is 26.86 x 25.40 of m3, its bottom contact strip on the right
-set unit     25.0   ;# capm side, as cap_mim_m3_1 W and L
-set pitch_x  28.5   ;# 2.0 from the bottom contact to the next capm
-set pitch_y  29.0   ;# 2.0 top bus between the rows, clear of the strips
-set bus_low  26.0
-set bus_high 28.0
+# kit's unit is 1.86 x 0.40 um more m3 than its capm, its bottom contact
+# strip on the right. The extraction adds about 55 fF between the plates of
+# each unit to the model's own, so the units are drawn 24.45 um square for
+# the 10.15 pF of the schematic's 25 um units
+set unit     24.45                      ;# capm side, as cap_mim_m3_1 W and L
+set pitch_x  [expr {$unit + 3.5}]       ;# 2.0 from the bottom contact to the next capm
+set pitch_y  [expr {$unit + 4.0}]       ;# 2.0 top bus between the rows, clear of the strips
+set bus_low  [expr {$unit + 1.0}]
+set bus_high [expr {$unit + 3.0}]
 set margin    2.0   ;# top pad on the left, vss spine on the right
 set ports    {top bot}
 
@@ -53,14 +56,14 @@ for {set row 0} {$row < $rows} {incr row} {
         magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 unit_${row}_$column \
             w $unit l $unit nx 1 ny 1
         # top plate to the bus
-        set tab_low  [expr {$row == 0 ? $y + 24.0 : $bus_high - 0.5}]
+        set tab_low  [expr {$row == 0 ? $y + $unit - 1.0 : $bus_high - 0.5}]
         set tab_high [expr {$row == 0 ? $bus_low + 0.5 : $y + 1.0}]
-        rect m4 [expr {$x + 2.0}] $tab_low [expr {$x + 23.4}] $tab_high
+        rect m4 [expr {$x + 2.0}] $tab_low [expr {$x + $unit - 1.6}] $tab_high
         incr count
     }
 }
-set width  [expr {($columns - 1) * $pitch_x + 26.86}]
-set height [expr {($rows - 1) * $pitch_y + 25.40}]
+set width  [expr {($columns - 1) * $pitch_x + $unit + 1.86}]
+set height [expr {($rows - 1) * $pitch_y + $unit + 0.40}]
 
 # ─── Plates ────────────────────────────────────────────────────────────────
 # Each row's bottom plates join in m3 along the row, and the rows join in a
@@ -69,10 +72,10 @@ set height [expr {($rows - 1) * $pitch_y + 25.40}]
 # top bus, whose overlap would add to the ramp
 for {set row 0} {$row < $rows} {incr row} {
     set y [expr {$row * $pitch_y}]
-    rect m3 0 $y $width [expr {$y + 25.40}]
+    rect m3 0 $y $width [expr {$y + $unit + 0.40}]
 }
 rect m3 $width 0 [expr {$width + $margin}] $height
-rect m4 [expr {-$margin}] $bus_low [expr {($columns - 1) * $pitch_x + 23.4}] $bus_high
+rect m4 [expr {-$margin}] $bus_low [expr {($columns - 1) * $pitch_x + $unit - 1.6}] $bus_high
 
 # ─── Ports ─────────────────────────────────────────────────────────────────
 tag top m4 [expr {-$margin}] $bus_low [expr {1.0 - $margin}] $bus_high
