@@ -89,7 +89,7 @@ C {devices/lab_pin.sym} 280 350 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 280 320 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {four load units} 310 355 0 0 0.2 0.2 {}
 T {level sense} -40 420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 480 0 0 {name=MSENSEP L=8 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 480 0 0 {name=MSENSEP[1:0] L=8 W=2 nf=1 mult=1
 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'"
 nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
@@ -97,7 +97,7 @@ C {devices/lab_pin.sym} 20 450 0 1 {name=l33 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 480 0 0 {name=l34 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 20 510 0 1 {name=l35 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 20 480 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {one bias unit, 5 nA} 50 515 0 0 0.2 0.2 {}
+T {two bias units, 10 nA} 50 515 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 480 0 0 {name=MSENSEN[1:0] L=0.5 W=0.42 nf=1 mult=1
 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'"
 nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0
@@ -106,9 +106,10 @@ C {devices/lab_pin.sym} 280 450 0 1 {name=l37 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 240 480 0 0 {name=l38 sig_type=std_logic lab=second}
 C {devices/lab_pin.sym} 280 510 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 280 480 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {Load units at the current density of MLOAD, so sense flips when second
-falls to the voltage of first and MGAIN copies MLOAD at equal drain
-voltage. A plain inverter here let the offset move with the corner.} 310 515 0 0 0.2 0.2 {}
+T {Load units at twice the current density of MLOAD. Sense then reaches
+half supply with second within a few mV of first, where one bias unit let
+second fall 68 mV below it, and it rises faster. A plain inverter here let
+the offset move with the corner.} 310 515 0 0 0.2 0.2 {}
 T {output buffer} -40 600 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 660 0 0 {name=MBUFP L=0.5 W=0.42 nf=1 mult=1
 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'"

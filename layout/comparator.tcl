@@ -12,7 +12,7 @@ set kinds {
     sink    {sky130_fd_pr__nfet_01v8  0.42  0.50  12}
     sense_n {sky130_fd_pr__nfet_01v8  0.42  0.50  2}
     source  {sky130_fd_pr__pfet_01v8  2.00  8.00  2}
-    bias    {sky130_fd_pr__pfet_01v8  2.00  8.00  1}
+    bias    {sky130_fd_pr__pfet_01v8  2.00  8.00  2}
     pull_n  {sky130_fd_pr__nfet_01v8  0.42  0.50  1}
     pull_p  {sky130_fd_pr__pfet_01v8  0.42  0.50  1}
     out_n   {sky130_fd_pr__nfet_01v8  0.42  0.15  1}
@@ -56,13 +56,13 @@ set rows {
                                         first vss second vss second vss}}
         {MSENSEN  sense_n up     9.65  {second second}  {vss sense vss}}
         {MBUFN    pull_n  up    17.37  {sense}   {buffer vss}}
-        {MOUTN    out_n   down  28.03  {buffer}  {out vss}}
+        {MOUTN    out_n   down  36.32  {buffer}  {out vss}}
     }}
     source {vdd {
         {MSOURCE  source  up     0.00  {pbias pbias}  {vdd second vdd}}
         {MBUFP    pull_p  down  17.37  {sense}   {buffer vdd}}
-        {MSENSEP  bias    up    18.95  {pbias}   {sense vdd}}
-        {MOUTP    out_p   up    28.03  {buffer}  {out vdd}}
+        {MSENSEP  bias    up    18.95  {pbias pbias}  {vdd sense vdd}}
+        {MOUTP    out_p   up    36.32  {buffer}  {out vdd}}
     }}
 }
 
@@ -82,7 +82,7 @@ set rails {
 # second's track so that the two share one line; supplies, bias and tail
 # keep to the edges and to the pair's dummy end
 set strap_order {sense buffer first left vss tail pbias vdd}
-set strap_fixed {sense 12.20  vss -0.50  tail -3.70  pbias -4.80  vdd 30.20}
+set strap_fixed {sense 12.20  vss -0.50  tail -3.70  pbias -4.80  vdd 38.50}
 set ports {vdd vss inp inn pbias out}
 
 # ─── Pitches ───────────────────────────────────────────────────────────────
