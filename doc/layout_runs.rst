@@ -164,21 +164,30 @@ The planted fault ``comparator_dummy_net`` ties the gates of the pair's
 dummies to ``inp``. LVS catches it with one pfet more in the layout than
 in the schematic.
 
-The comparator misses its row (open list). The drawn cell is 1.2 to
-1.8 us slower than its schematic (5.17, 5.07 and 5.45 us in the same
-bench by ``signoff sim`` on the schematic). With the extracted devices and no wiring it took 4.70 us at tt,
-and removing the extracted capacitors a group at a time showed about
-0.4 us a fF on ``second`` and 0.15 us a fF on ``sense``. ``second`` still
-carries about 2.8 fF, part of it inside the devices. Meeting the row needs
-more current into ``second`` or less load on it, a change of the circuit.
+The comparator missed its row in the table above, 1.2 to 1.8 us slower
+than its schematic (5.17, 5.07 and 5.45 us in the same bench by ``signoff
+sim``). With the extracted devices and no wiring it took 4.70 us at tt.
+``second`` follows the first stage with a lag of its capacitance times
+its output resistance, so each fF of its 2.7 fF of wiring cost 0.57 us at
+tt and 0.70 us at ff_hot. Even with all of that wiring taken out of the
+netlist it took 5.18 us at tt and 5.42 us at ff_hot, so the layout alone
+could not meet the row with margin. A third MSOURCE unit alone set 15 nA
+against the 10 nA that MGAIN copies at balance, and the output had not
+risen 28 us after the crossing. The cell now has a second MSENSEP unit,
+10 nA in all. ``sense`` rises faster and reaches half supply with
+``second`` within a few mV of ``first``, where one unit let ``second``
+fall 68 mV below it. The drawn cell is 45.50 x 25.69 um and takes 5.66,
+5.28 and 6.21 us at tt, ss_cold and ff_hot, and its schematic 4.26, 4.15
+and 4.51 us. The extra unit raises the analog power at tt from 73.54 to
+82.49 nW against 100 nW.
 The one-shot's pulse is about 21% longer than its schematic's in the same
 bench by ``signoff sim`` (1.93, 1.91 and 1.96 us), from about 9 fF of wiring on
 ``width_ramp`` against 45 to 50 fF of MIM and detector gates. The same
 schematic gives 2.16 us in the one-shot's own bench of the reset loop,
-whose bias and load differ; that difference is not traced. With both
-cells drawn the reset time at ss_cold, 7.60 us on the schematic, can be
-expected near 9.3 us against 10 us, which the whole core's extraction has
-to show.
+whose bias and load differ; that difference is not traced. With every
+leaf cell simulated from its extraction, the reset time at ss_cold is
+8.12 us against 10 us (7.60 us on the schematic), with the comparator
+taking 5.40 us and the pulse 2.72 us.
 
 6. Leaf cell failures, causes and fixes
 ---------------------------------------
