@@ -186,7 +186,7 @@ bench by ``signoff sim`` (1.93, 1.91 and 1.96 us), from about 9 fF of wiring on
 schematic gives 2.16 us in the one-shot's own bench of the reset loop,
 whose bias and load differ; that difference is not traced. With every
 leaf cell simulated from its extraction, the reset time at ss_cold is
-8.12 us against 10 us (7.60 us on the schematic), with the comparator
+8.12 us against 10 us, with the comparator
 taking 5.40 us and the pulse 2.72 us.
 
 6. Leaf cell failures, causes and fixes
