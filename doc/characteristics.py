@@ -9,20 +9,20 @@ import tomllib
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
-# Where each row's figure comes from. Rows not listed run the core with the
-# extracted mirror array and every other block from its schematic.
+# Where each row's figure comes from. Rows not listed run the core with
+# every leaf cell from its extraction.
 SOURCES = {
     "reading_model":          "model",
     "reading_model_mismatch": "model",
     "reading_model_stretch":  "model",
-    "model_agreement":        "model against extracted array",
+    "model_agreement":        "model against extracted core",
     "logic_bench":            "RTL and model",
     "logic_reset":            "RTL",
     "flow_setup":             "routed netlist",
     "flow_hold":              "routed netlist",
     "flow_violations":        "routed netlist",
 }
-EXTRACTED = "extracted array"
+EXTRACTED = "extracted core"
 
 
 def limits(paths):
