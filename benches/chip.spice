@@ -78,6 +78,9 @@ xcore vdd 0 pd itest vref ibias seli4 seli3 seli2 seli1 seli0
 cpulse pulse 0 5f
 
 * The one-shot's latch and delays also balance at mid-rail, and the solver
-* can settle there at ff_hot. A nodeset steers the operating point to the
-* idle latch and then lets go, so the point found is a true DC solution.
-.nodeset v(xcore.xpulse.fire) = 0
+* can settle there. With every leaf cell extracted, a nodeset on fire left
+* the operating point at tt in a pulse, whose end 41 ns into the run set
+* the ramp 1.03 mV below its start outside any whole pulse, which the pulse
+* check refused. As in the fixture, the initial condition holds fire at 0 V
+* through the operating point, where the idle latch is a DC solution.
+.ic v(xcore.xpulse.fire) = 0

@@ -488,7 +488,10 @@ def extract(header, netlist, vdd, temp, folder):
     for index in range(len(SLOPE_CURRENTS)):
         cross, slope, rise, fall, release, start, level, delay, width, dead = (
             need(timing, ("edge", index, field)) for field in range(10))
-        if not (0 < cross < rise < fall and cross < release < start and slope > 0):
+        # The ramp's lowest point is searched from the release on, and with
+        # every leaf cell extracted it came 0.5 ns after it, so the two can
+        # print alike at echo's six digits
+        if not (0 < cross < rise < fall and cross < release <= start and slope > 0):
             raise ParameterError(f"slope {index}: edges out of order")
         whole = one_pulse(os.path.join(folder, f"dead_{index}.txt"), vdd)
         if not abs(whole[0] - rise) < 0.1 * (fall - rise):

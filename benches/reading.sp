@@ -27,11 +27,12 @@ set num_threads=1
 * default) for the gmin stepping to complete. Stepping gmin in 20 fixed
 * steps solved that point too, but failed on three mismatch samples at tt.
 * reset restores the options, so both are set again after every reset.
-* At k = 12, ff, 0 C and 1.98 V the operating point at 128 nA still failed
-* every gmin and source step and fell back to a transient one, which lost
-* the ramp's preset. A gmin of 1e-14 S at k = 12 alone solves it. There the
-* input carries 64 to 128 nA and the ramp 2 to 4 nA, against 20 fA through
-* such a conductance across a junction at 2 V.
+* At ff, 0 C and 1.98 V the operating point still failed every gmin and
+* source step and fell back to a transient one, which lost the ramp's
+* preset, at k = 12 and, with every leaf cell extracted, at k = 7 and 2 nA.
+* A gmin of 1e-14 S at k = 7 and 12 solves both. There the input and the
+* ramp carry at least 2 nA, against 20 fA through such a conductance across
+* a junction at 2 V, and the trim at the same code takes the same gmin.
 option rshunt = 1e15
 option itl1 = 500
 set wr_singlescale
@@ -60,7 +61,7 @@ foreach k 0 7 12
   option rshunt = 1e15
   option itl1 = 500
   option temp = 27
-  if $k = 12
+  if $k >= 7
     option gmin = 1e-14
   end
   * Room for two pulses of 3 nA on 12.6 pF (MIM high at ss) after the
@@ -101,7 +102,7 @@ foreach k 0 7 12
     option rshunt = 1e15
     option itl1 = 500
     option temp = $row_temp
-    if $k = 12
+    if $k >= 7
       option gmin = 1e-14
     end
     * Room for two pulses with 12.6 pF on the ramp at ss_cold (MIM high and
