@@ -145,6 +145,14 @@ capacitor 30 um wide in place of 3 um. In a copy of the project, after
 14.2 us and a reset time of 19.4 us, so the reset_time row fails. The
 residue stays at -0.76 mV.
 
+Since every leaf cell is simulated from its extraction, the patch changes
+the one-shot's placement table and its build draws the cell again. A patch
+of the schematic alone no longer reached the simulated circuit, and in the
+CI run of 30702ff, the first on the extracted core, the reset time stayed
+within its limit with the fault planted. With the drawn capacitor 30 um
+wide, ``signoff sim signoff/alc.toml reset --corner ss_cold`` on a patched
+copy of 1910d5c gave a pulse of 15.48 us and a reset time of 20.88 us.
+
 7. Design notes
 ---------------
 
