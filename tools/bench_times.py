@@ -78,7 +78,9 @@ def main(report_path):
 
     faults_seconds = 0.0
     faults_folder = os.path.join(top, "faults")
-    if "faults" in checks:
+    if checks.get("faults", {}).get("status") == "n/a":
+        print(f"faults check: not applicable, {'; '.join(checks['faults'].get('notes', []))}")
+    elif "faults" in checks:
         if not os.path.isdir(faults_folder):
             raise TimeError("the report has a faults section but no faults folder")
         print(f"faults check: {checks['faults']['seconds']:.0f} s of wall time")
