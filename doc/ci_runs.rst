@@ -402,7 +402,47 @@ no results. The attempts on the budget were:
    which the pulse check refused, in each of the four runs that finished.
    Not adopted.
 
+The table below gives the same summary for the CI run of commit b55cc60,
+the first that met every row with every leaf cell simulated from its
+extraction, beside the run of 4101a84. The CI run of 23d6a29, the last
+with the schematic leaves, lost its time with a restart of the machine.
+
+==========================  ====  ==============  ==============  ======
+Bench                       Runs  CPU minutes     CPU minutes     Budget
+                                  4101a84         b55cc60
+==========================  ====  ==============  ==============  ======
+reading                     32    166.6           118.2           40
+chip                        6     58.0            52.0            50
+model_sweep and model       35    86.9            55.7            30
+powerup                     3     13.9            15.6            15
+planted faults              4, 5  21.5            23.0            25
+ratio                       390   20.9            15.6
+leakage                     13    18.8            18.2
+noise                       3     10.1            8.7
+flow                        1     4.9             4.9
+testmode                    3     3.9             3.3
+other benches                     5.4             5.2
+sum of the runs                   410.6           320.4
+CPU time of .ci/run               328.1           302.4           200
+==========================  ====  ==============  ==============  ======
+
+That run took 51 minutes from the clone to the last line, the spec check
+2,240 s and the faults 682 s of wall time. The planted faults row of
+b55cc60 holds the three faults of the ALC and those of the mirror array
+and the comparator, and other benches holds the rest, the seven new cell
+configurations' benches included. The reading bench fell from 166.6 to
+118.2 CPU minutes between the two runs, over which the step guide (design
+note 33) and the circuits changed, and the share of each was not traced.
+To time the
+extraction alone, one reading run (tt, 0 C, 1.62 V, no samples) was
+simulated three ways by ``signoff sim`` on the tree of b55cc60 with
+nothing else running: 174 s of CPU with every cell from its schematic,
+304 s with only the mirror array extracted, as in the run of 23d6a29, and
+272 s with every cell extracted. The mirror array's extraction costs the
+time, and extracting the other seven cells made the run about 10% cheaper, for
+a reason not traced.
+
 CI is therefore inside its 120-minute limit on 8 cores, but not inside the
 30 minutes and 200 CPU minutes of the plan, and on 2 cores it would take
-about 165 minutes. The ``ci_time`` row stays on the open list with these
+about 150 minutes. The ``ci_time`` row stays on the open list with these
 figures.

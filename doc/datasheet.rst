@@ -49,8 +49,9 @@ are driven by the conversion control through the select driver.
                tm           select_driver <── alc_ctrl  └─ reset_switch <── rst ───┘
    ibias ── bias ── pbias (comparator, one_shot)
 
-The mirror array is drawn common-centroid with a ring of dummy units. Its
-layout is plotted in section 9.
+Every leaf cell is drawn. The mirror array is common-centroid with a
+ring of dummy units, and the comparator's input pair is common-centroid
+(P, N, N, P) with a dummy at each end. The layouts are plotted in section 9.
 
 3. Pins
 -------
@@ -126,58 +127,70 @@ low). Rows with supply and temperature points run each corner at 0 and
 70 C and at 1.62 and 1.98 V, and the mismatch rows add five samples at tt.
 Each cell gives the figure furthest from zero at that corner, and Points
 the number of runs behind the row. Source says whether the figure comes
-from the model, from the core with the extracted mirror array (every other
-block from its schematic), from the RTL or from the routed netlist of the
-conversion control. The logic and flow rows run once and stand under tt.
-Every figure of the table comes from the CI run of commit 0e3851c
-(``.ci/run`` on a fresh clone with an empty HOME, which runs ``signoff run
-signoff/alc.toml``), except the two power-up rows. In that run the
-power-up bench's runs at ss_cold and ff_hot met the sign-off command's
-time-out of 30 minutes and gave no figure, so those two rows come from the
-CI run of commit c6646ee, whose power-up bench and circuits are the same.
-The table is printed by ``python3
+from the model, from the core with every leaf cell simulated from its
+capacitance-only extraction, from the RTL or from the routed netlist of the
+conversion control. The wire loads between the cells are estimates, since
+the top level is not drawn yet. The logic and flow rows run once and stand
+under tt. Every figure of the table comes from the CI run of commit
+b55cc60 (``.ci/run`` on a fresh clone with an empty HOME, which runs
+``signoff run signoff/alc.toml``). The table is printed by ``python3
 doc/characteristics.py build/signoff/alc signoff/alc.limits.toml
 signoff/alc.toml`` from that run folder.
 
-======================  ===============  =========  =========  =========  ======  =============================
-Row                     Limit            tt         ss_cold    ff_hot     Points  Source
-======================  ===============  =========  =========  =========  ======  =============================
-linearity               within ±1 %                            0.421      1       extracted array
-reading                 at most 2 %      0.1814     0.1756     0.2019     12      extracted array
-reading_mismatch        at most 2 %      0.8316                           20      extracted array
-reading_model           at most 2 %      0.6681     0.7767     0.6762     12      model
-reading_model_mismatch  at most 2 %      1.099                            20      model
-ratio_sigma             at most 2 %      0.8681                           13      extracted array
-reset_time              at most 10 us               7.6                   1       extracted array
-reset_residue           within ±2 mV                -0.747                1       extracted array
-testmode                within ±0.2 %    3.095e-05  5.931e-05  0.0001269  3       extracted array
-power                   at most 100 nW   72.92                            1       extracted array
-model_agreement         within ±0.5 %    -0.01543   -0.01088   -0.03629   3       model against extracted array
-conversion_tt           within ±10 %     5.743                            1       extracted array
-conversion              within ±30 %     5.743      18.38      -6.158     3       extracted array
-logic_bench             at most 0        0                                1       RTL and model
-logic_reset             at most 0        0                                1       RTL
-flow_setup              at least 0 ns    16.15                            1       routed netlist
-flow_hold               at least 0 ns    0.1333                           1       routed netlist
-flow_violations         at most 0        0                                1       routed netlist
-reading_stretch         at most 1 %      0.1814     0.1756     0.2019     12      extracted array
-reading_model_stretch   at most 1 %      0.6681     0.7767     0.6762     12      model
-noise_stretch           at most 0.2 %    0.02364    0.02417    0.02221    3       extracted array
-in_leakage              within ±40 fA                          8.599      13      extracted array
-ramp_leakage            within ±2000 fA                        537.3      13      extracted array
-supply_gain             at most 0.2 %    0.007005   0.006968   0.007052   12      extracted array
-powerup_reset           at most 3 us     2.21       2.193      2.245      3       extracted array
-powerup_period          at most 1 %      0.007838   0.007905   0.004884   3       extracted array
-======================  ===============  =========  =========  =========  ======  =============================
+======================  ===============  =========  =========  ========  ======  ============================
+Row                     Limit            tt         ss_cold    ff_hot    Points  Source
+======================  ===============  =========  =========  ========  ======  ============================
+linearity               within ±1 %                            0.4965    1       extracted core
+reading                 at most 2 %      0.2052     0.1855     0.229     12      extracted core
+reading_mismatch        at most 2 %      0.855                           20      extracted core
+reading_model           at most 2 %      0.7525     0.7134     0.7936    12      model
+reading_model_mismatch  at most 2 %      1.443                           20      model
+ratio_sigma             at most 2 %      0.8681                          13      extracted core
+reset_time              at most 10 us               8.125                1       extracted core
+reset_residue           within ±2 mV                -0.7637              1       extracted core
+testmode                within ±0.2 %    2.575e-06  7.589e-05  5.04e-05  3       extracted core
+power                   at most 100 nW   82.49                           1       extracted core
+model_agreement         within ±0.5 %    -0.01833   -0.01439   -0.03948  3       model against extracted core
+conversion_tt           within ±10 %     6.293                           1       extracted core
+conversion              within ±30 %     6.293      18.1       -5.518    3       extracted core
+logic_bench             at most 0        0                               1       RTL and model
+logic_reset             at most 0        0                               1       RTL
+flow_setup              at least 0 ns    16.15                           1       routed netlist
+flow_hold               at least 0 ns    0.1333                          1       routed netlist
+flow_violations         at most 0        0                               1       routed netlist
+reading_stretch         at most 1 %      0.2052     0.1855     0.229     12      extracted core
+reading_model_stretch   at most 1 %      0.7525     0.7134     0.7936    12      model
+noise_stretch           at most 0.2 %    0.02069    0.02445    0.02282   3       extracted core
+in_leakage              within ±40 fA                          9.201     13      extracted core
+ramp_leakage            within ±2000 fA                        537.3     13      extracted core
+supply_gain             at most 0.2 %    0.006951   0.007      0.007085  12      extracted core
+powerup_reset           at most 3 us     2.704      2.741      2.709     3       extracted core
+powerup_period          at most 1 %      0.005054   0.005693   0.002538  3       extracted core
+======================  ===============  =========  =========  ========  ======  ============================
 
 The reading rows use the firmware formula of section 7. At N = 4 one clock
 of the count is 1/128 to 1/512 of the reading, up to 0.78%, and it makes
-most of the model's error at N = 4. The model's worst point, 0.777% at ss_cold, 70 C and
-1.98 V, is a reading at N = 4; at N = 32 the model reads within 0.244% at
-every corner point, and within 0.605% over the five mismatch samples. The transistor readings,
-whose error is read from the ramp periods without the count's
-quantisation, stay within 0.202% at the corner points and 0.832%
-over the samples.
+most of the model's error at N = 4. The model's worst point, 0.794% at
+ff_hot, 70 C and 1.98 V, is a reading at N = 4, and over the five mismatch
+samples it reads within 1.443%. The transistor readings, whose error is
+read from the ramp periods without the count's quantisation, stay within
+0.229% at the corner points and 0.855% over the samples.
+
+Each leaf cell is also signed off alone on its extraction, with zero DRC
+errors, an LVS match and one row, as listed below from the same CI run.
+
+=============  ==================  ==============================  =========================  ================
+Cell           Size, um            Row                             tt / ss_cold / ff_hot      Limit
+=============  ==================  ==============================  =========================  ================
+mirror_array   493.00 x 373.65     ratio error at k = 0, %         +0.023 / +0.010 / +0.022   within 2
+input_switch   78.30 x 19.60       leakage into in, fA             +2.86 at ff_hot            within 40
+select_driver  161.82 x 10.80      select line level error, uV     0.009 / 0.003 / 0.114      at most 1000
+bias           27.20 x 42.80       vcas - pbias, 30 samples, mV    -11.47 to +6.77            -150 to +25
+comparator     45.50 x 25.69       delay at 0.2 mV/us, us          5.66 / 5.28 / 6.21         at most 6.5
+one_shot       89.27 x 14.88       pulse width, us                 2.33 / 2.38 / 2.32         0.2 to 3
+ramp_cap       114.16 x 53.30      capacitance, pF                 10.14 / 11.34 / 9.01       8.93 to 11.37
+reset_switch   7.92 x 6.12         residue on 10 pF, mV            -1.08 / -0.91 / -1.26      within 2
+=============  ==================  ==============================  =========================  ================
 
 5. Conversion
 -------------
@@ -365,7 +378,24 @@ units.
 
 .. image:: mirror_array_layout.png
 
+The seven other leaf cells are shown below in the order of the signal
+path. Each is a row of pfets over a row of nfets with its tracks between
+them, except the ramp capacitor, whose eight MIM units stand in two rows
+of four with their top plates joined on m4 between the rows. The reset
+switch is a cell of its own, placed beside the capacitor when the top
+level is drawn.
+
+.. image:: input_switch_layout.png
+.. image:: select_driver_layout.png
+.. image:: bias_layout.png
+.. image:: comparator_layout.png
+.. image:: one_shot_layout.png
+.. image:: ramp_cap_layout.png
+.. image:: reset_switch_layout.png
+
 The two curves are drawn by ``python3 doc/plots.py FOLDER 'run'`` from the
 ``readings.csv`` files of the model sweep in a signoff run folder, and the
-layout by the plot script under ``layout/``. The two curves were drawn
-from the folder of the CI run of commit 0e3851c.
+layouts by ``$PYTHON_EXE layout/plot.py CELL`` from the GDS of ``make
+layout``. The two curves were drawn from the folder of the CI run of
+commit b55cc60, whose model parameters were extracted from the core with
+every leaf cell extracted.

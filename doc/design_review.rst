@@ -327,25 +327,27 @@ table below gives each repair with the run or test that shows it.
 -----------------
 
 The table below rebuilds the CPU table beside the budget of the ALC
-architecture plan, section 9, from the bench time summary that ``.ci/run``
-printed in the CI run of commit 4101a84 on 8 cores, which used 328.1 CPU
-minutes in all. A run's time runs from signoff's first command file to the
-last write in its folder, and includes waiting for a core where more
-simulators ran than there were cores. The CI cost run document, section 7,
-gives the rest of the summary and the attempts on the budget.
+architecture plan, section 9, from the bench time summaries that
+``.ci/run`` printed in the CI runs of commits 4101a84 and b55cc60 on 8
+cores, which used 328.1 and 302.4 CPU minutes in all. In the run of
+b55cc60 every leaf cell was simulated from its extraction. A run's time
+runs from signoff's first command file to the last write in its folder,
+and includes waiting for a core where more simulators ran than there were
+cores. The CI cost run document, section 7, gives the rest of the summary
+and the attempts on the budget.
 
-=====================  ====  ===========  ===========  ======
-Bench                  Runs  CPU minutes  CPU minutes  Budget
-                             b16db19      4101a84
-=====================  ====  ===========  ===========  ======
-reading                32    233          166.6        40
-chip                   6     144          58.0         50
-model_sweep and model  35    about 100    86.9         30
-powerup                3     66           13.9         15
-planted faults         4     about 50     21.5         25
-every other bench            about 70     64.0         40
-CPU time of .ci/run          664          328.1        200
-=====================  ====  ===========  ===========  ======
+=====================  ====  ===========  ===========  ===========  ======
+Bench                  Runs  CPU minutes  CPU minutes  CPU minutes  Budget
+                             b16db19      4101a84      b55cc60
+=====================  ====  ===========  ===========  ===========  ======
+reading                32    233          166.6        118.2        40
+chip                   6     144          58.0         52.0         50
+model_sweep and model  35    about 100    86.9         55.7         30
+powerup                3     66           13.9         15.6         15
+planted faults         4, 5  about 50     21.5         23.0         25
+every other bench            about 70     64.0         55.9         40
+CPU time of .ci/run          664          328.1        302.4        200
+=====================  ====  ===========  ===========  ===========  ======
 
 6. Third round of the plan review
 ---------------------------------

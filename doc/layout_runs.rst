@@ -116,7 +116,7 @@ with its rail along each row. Ports are labelled on m1. The comparator's
 input pair is drawn dummy, P, N, N, P, dummy, each side as two W = 2,
 L = 2 halves sharing diffusion, with both centroids at (4.990, 10.710) um.
 The dummies have gate, source and drain on ``tail``, the pair's well. The
-ramp capacitor is eight 25 x 25 um MIM units in two rows of four, the top
+ramp capacitor is eight 24.45 x 24.45 um MIM units in two rows of four, the top
 plates joined on m4 between the rows and the bottom plates in m3 on
 ``vss``, so the bottom plate's 92 fF to the substrate lands on ground. The
 bias cell places the bias diode, its copy, the cascode diode and the
@@ -126,22 +126,25 @@ model put such a split 44 mV above the whole device at tt and 5 nA.
 
 The table below gives each cell's size, its row and the row's figure at
 tt, ss_cold and ff_hot on the capacitance-only extraction, from ``signoff
-run signoff/CELL.toml`` on commit e4403cf. Every cell has zero DRC errors
-and an LVS match.
+run signoff/CELL.toml`` in the CI run of commit b55cc60. Every cell has
+zero DRC errors and an LVS match. On commit e4403cf, before the changes
+of this section and of design note 36, the comparator took 6.71, 6.33
+and 7.29 us and missed its row, and the ramp capacitor gave 10.60, 11.84
+and 9.41 pF against a limit that then held the fringe.
 
 =============  =================  ======================  ==================  ==============================
 Cell           Size, um           Row                     tt / ss_cold /       Limit
                                                           ff_hot
 =============  =================  ======================  ==================  ==============================
-comparator     37.20 x 25.69      delay at 0.2 mV/us, us  6.71 / 6.33 / 7.29  at most 6.5, open
+comparator     45.50 x 25.69      delay at 0.2 mV/us, us  5.66 / 5.28 / 6.21  at most 6.5
 one_shot       89.27 x 14.88      pulse width, us         2.33 / 2.38 / 2.32  0.2 to 3.0
 reset_switch   7.92 x 6.12        residue on 10 pF, mV    -1.08 / -0.91 /     within 2
                                                           -1.26
-ramp_cap       116.36 x 54.40     capacitance, pF         10.60 / 11.84 /     8.93 to 11.97
-                                                          9.41
-bias           27.20 x 42.80      vcas - pbias, mV        -3.35 / -1.28 /     -150 to +25, 30 samples
-                                                          -5.57, nominal by
-                                                          signoff sim
+ramp_cap       114.16 x 53.30     capacitance, pF         10.14 / 11.34 /     8.93 to 11.37
+                                                          9.01
+bias           27.20 x 42.80      vcas - pbias, mV        -11.47 to +6.77     -150 to +25
+                                                          over 30 samples a
+                                                          corner
 input_switch   78.30 x 19.60      leakage into in, fA     +2.86 at ff_hot     within 40
 select_driver  161.82 x 10.80     line level error, uV    0.009 / 0.003 /     at most 1000
                                                           0.114
@@ -152,13 +155,11 @@ The comparator, the one-shot and the release share the reset row's 10 us
 as 6.5, 3 and 0.5 us. The one-shot must outlast the 0.15 us that the reset
 switch takes at ss_cold to bring 12.1 pF within 2 mV. The residue limit
 is the specification's reset residue row, held at every corner. The ramp
-capacitor's limit is the kit's MIM spread of 12% about 10.15 pF, with
-0.6 pF more at the top for the fringe that Magic extracts between the
-plates. The bias cell's limit is the headroom of the mirror run document,
-section 10, less a few mV of margin. The input switch takes the project's
-own leakage row for ``in``, and the select driver a level error of 1 mV,
-which moves a unit's drain, and so its ratio, by under 0.0001%. The bias
-row's mismatch samples ranged from -9.31 to +6.77 mV over the corners.
+capacitor's limit is the kit's MIM spread of 12% about 10.15 pF. The
+bias cell's limit is the headroom of the mirror run document, section 10,
+less a few mV of margin. The input switch takes the project's own leakage
+row for ``in``, and the select driver a level error of 1 mV, which moves a
+unit's drain, and so its ratio, by under 0.0001%.
 
 The planted fault ``comparator_dummy_net`` ties the gates of the pair's
 dummies to ``inp``. LVS catches it with one pfet more in the layout than
@@ -217,9 +218,58 @@ taking 5.40 us and the pulse 2.72 us.
    MIM spread alone, because Magic extracts 55 fF between the plates of
    each kit unit beside the model's own perimeter term. Moving m3 out from
    under the top bus took the fringe from 490 to 462 fF only. The limit
-   carries the fringe, which the plan's 0.9 pF of drains and wiring covers.
+   first carried the fringe. The units are now drawn 24.45 um square, so
+   the cell lands the schematic's 10.15 pF at tt, and the limit is the MIM
+   spread alone (design note 36).
 9. signoff's LVS drops dummies whose drain, gate and source share a net as
    shorted without reading their body, so dummies all on ``inp`` with the
    body on ``tail`` would pass, though they load ``inp``. The planted fault
    therefore ties only the dummies' gates to ``inp``, which LVS does catch.
 
+
+7. The whole core on its extraction
+-----------------------------------
+
+``signoff/alc.toml`` gives every leaf cell its layout, so each bench of the
+ALC simulates the capacitance-only extraction of all eight cells. The wire
+loads of the core netlist are all between blocks (``pd``, ``itest``,
+``ramp``, ``vref``, ``pbias``, ``trip``, ``rst`` and ``pulse``), and no leaf
+extraction carries them, so every one stays until a drawn top level joins
+the cells.
+
+The first CI run on the extracted core, on commit 30702ff, met 18 of the
+23 rows and caught one of the three planted faults of the ALC. The causes
+and fixes were:
+
+1. The model parameter bench refused five of its runs at 70 C with
+   "edges out of order". The ramp's lowest point after a reset, which the
+   bench searches from the reset switch's release on, now comes 0.5 ns
+   after the release, and ngspice's ``echo`` prints both at six digits, so
+   the two read alike. The order check now lets them be equal. ``signoff
+   sim signoff/alc.toml model_sweep --corner tt --at vdd=1.62 --at
+   temp=70`` then gave 0.594%, and 1.385% over the five samples.
+2. The reading run at ff_hot, 0 C and 1.98 V lost its point at k = 7 and
+   2 nA, whose operating point failed every gmin and source step and fell
+   back to a transient one. A scratch deck of that point solved at once
+   with a gmin of 1e-14 S, which k = 12 already used. k = 7 now takes it
+   too, in its trim and its readings. The same ``signoff sim`` point then
+   gave 0.190%, and 0.539% over the five samples.
+3. The chip bench at tt was refused because its ramp fell 1.03 mV at
+   41 ns, outside any whole pulse. The nodeset on the one-shot's ``fire``
+   left the operating point in a pulse, whose end released the reset
+   switch onto the empty ramp. The bench now holds ``fire`` at 0 V by an
+   initial condition, as the fixture does (design note 35), and ``signoff
+   sim signoff/alc.toml chip --corner tt`` gave +6.293%.
+4. Two planted faults patched schematics that the core no longer
+   simulates. The wide pulse capacitor left the reset time within its
+   limit, and the single test switch was not judged, because its row
+   already failed without it. Both now patch the placement table of the
+   drawn cell and draw it again. On patched copies the reset time at
+   ss_cold came to 20.88 us, and the model reading at ff_hot, 70 C and
+   1.98 V to 4.08%.
+5. The bench time summary stopped on the seven new configurations, which
+   plant no fault, because it found no faults folder. It now prints that
+   the faults check did not apply, as the report says.
+
+The CI run of commit b55cc60 met all 23 rows on the extracted core
+(README, section 2, and the datasheet, section 4, give the figures).
