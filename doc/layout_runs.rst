@@ -271,5 +271,8 @@ and fixes were:
    plant no fault, because it found no faults folder. It now prints that
    the faults check did not apply, as the report says.
 
-The CI run of commit b55cc60 met all 23 rows on the extracted core
-(README, section 2, and the datasheet, section 4, give the figures).
+The CI run of commit b55cc60 met all 23 rows on the extracted core and
+caught all three planted faults of the ALC, so ``signoff run
+signoff/alc.toml`` ended in SIGNOFF PASS, and each of the eight cell
+configurations ended in SIGNOFF PASS too. README, section 2, and the
+datasheet, section 4, give the figures.
