@@ -24,12 +24,19 @@ xfilter  vdd     pbias   vdd  vdd  sky130_fd_pr__pfet_01v8 L=5 W=5 nf=1
 
 * ─── One-shot and its load ─────────────────────────────────────────────────
 * rst drives the reset switch's 2/1 gate, here from the kit, into the eight
-* 25 um MIM units of the ramp and 0.9 pF of drains and wiring. The ramp is
-* preset to the threshold, so that the bench also times the discharge
+* 24.45 um MIM units of the ramp and 0.9 pF of drains and wiring. The ramp
+* is preset to the threshold, so that the bench also times the discharge
 xpulse   vdd 0 trig pbias rst pulse one_shot
 xswitch  ramp    rst     0    0    sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-xramp    ramp    0       sky130_fd_pr__cap_mim_m3_1 W=25 L=25 MF=1 m=8
+xramp0   ramp    0       sky130_fd_pr__cap_mim_m3_1 W=24.45 L=24.45
+xramp1   ramp    0       sky130_fd_pr__cap_mim_m3_1 W=24.45 L=24.45
+xramp2   ramp    0       sky130_fd_pr__cap_mim_m3_1 W=24.45 L=24.45
+xramp3   ramp    0       sky130_fd_pr__cap_mim_m3_1 W=24.45 L=24.45
+xramp4   ramp    0       sky130_fd_pr__cap_mim_m3_1 W=24.45 L=24.45
+xramp5   ramp    0       sky130_fd_pr__cap_mim_m3_1 W=24.45 L=24.45
+xramp6   ramp    0       sky130_fd_pr__cap_mim_m3_1 W=24.45 L=24.45
+xramp7   ramp    0       sky130_fd_pr__cap_mim_m3_1 W=24.45 L=24.45
 cw_ramp  ramp    0       0.9p
 cw_pbias pbias   0       40f
 cw_trig  trig    0       10f
