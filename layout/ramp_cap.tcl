@@ -7,8 +7,8 @@
 # Lengths in um from the lower left of the first unit's bottom plate. The
 # kit's unit is 1.86 x 0.40 um more m3 than its capm, its bottom contact
 # strip on the right. The extraction adds about 55 fF between the plates of
-# each unit to the model's own, so the units are drawn 24.45 um square for
-# the 10.15 pF of the schematic's 25 um units
+# each unit to the model's own, so the units are drawn 24.45 um square to
+# give the 10.15 pF that the model alone gives eight 25 um units
 set unit     24.45                      ;# capm side, as cap_mim_m3_1 W and L
 set pitch_x  [expr {$unit + 3.5}]       ;# 2.0 from the bottom contact to the next capm
 set pitch_y  [expr {$unit + 4.0}]       ;# 2.0 top bus between the rows, clear of the strips
