@@ -11,8 +11,13 @@ ALC ambient-light-to-digital converter
 
 The ALC converts 16 pA to 128 nA of photodiode current into a range code
 and a period count for a SKY130 microcontroller. It runs from one supply of
-1.62 to 1.98 V on 1.8 V devices, from 0 to 70 C, with at most 100 nW of
-analog power. Its analog core is built from the kit's devices on
+1.62 to 1.98 V on 1.8 V devices, from 0 to 70 C. Its analog power is
+82.49 nW at 1.8 V, 27 C, typical process and 1.6 nA of photocurrent (CI
+run of commit b55cc60), against a limit of 100 nW at that point, which is
+the only point where the specification binds power and the only one where
+the project measures it. Elsewhere 100 nW is no bound: leakage and bias
+currents rise at the fast corner and with temperature, and there the power
+can exceed 100 nW. Its analog core is built from the kit's devices on
 sky130A, and its conversion control is SystemVerilog for sky130_fd_sc_hd.
 
 The photocurrent enters a reconfigurable PMOS mirror of 160 unit cells, 32
@@ -64,7 +69,9 @@ Pin         Dir    Function
 vdd         power  supply, 1.62 to 1.98 V
 vss         power  ground
 pd          in     photodiode cathode, anode on vss; the photocurrent leaves ``pd``
-itest       in     test current input, used in test mode only
+itest       in     test current, in test mode only: the tester draws it out of
+                   ``itest`` to vss, as the photocurrent leaves ``pd``; the
+                   settle times of section 6 hold with 5 pF on ``itest``
 vref        in     0.5 V reference
 ibias       in     5 nA bias current, drawn out of ``ibias`` to vss
 seli[4:0]   in     input group selects, from ``alc_ctrl``
@@ -250,37 +257,49 @@ the reading at N = 4 and 1/1024 at N = 32. After a result the next
 conversion starts at once on the same range, so results follow each other
 every N ramps while the light is steady.
 
-At power-up the common gate starts about 0.5 V from its settled level. The
-first result after reset at 16 pA comes 6.13 s after reset, on k = 0 and
-already settled, since the next eleven results read the same count within
-one clock. At 0.9 nA the model walks down to k = 5 before the gate has
-settled and gives its first result 356 ms after reset. Both figures come
-from the model with its typical parameters at commit b01bc37 (``vvp -n
-build/model/convert.vvp +current=16e-12 +results=12`` and ``make
-convert_model``).
+At power-up the gate capacitance of the array couples the common gate to
+the rising supply, so the gate starts near the supply, well above its
+settled level, and the photocurrent alone must discharge it before the
+mirror carries its share. The project has timed the first result after
+power-up on the model only. The model starts the gate 0.51 V above its
+settled level, the figure of the power-up run on the schematic core at tt
+(reset loop run document, section 9), which is less than a start near the
+supply. On the model the first result at 16 pA comes 6.13 s after reset, on
+k = 0 and already settled, since the next eleven results read the same
+count within one clock. At 0.9 nA the model walks down to k = 5 before the
+gate has settled and gives its first result 356 ms after reset. Both
+figures come from the model with its typical parameters at commit b01bc37
+(``vvp -n build/model/convert.vvp +current=16e-12 +results=12`` and ``make
+convert_model``). The core's first results come later than these figures,
+because its photocurrent must first discharge the gate from nearer the
+supply.
 
 6. Tester procedure
 -------------------
 
 The gain words are derived once a part at 27 C and 1.8 V. The tester holds
-``test_mode`` high, sets ``ramps32`` high, forces a current into ``itest``
-and sets ``test_code`` to each code in turn, from 12 down to 0, because at
-the high codes the gate settles within milliseconds from any earlier state.
-At each code it waits for the settle time given below, discards every
-result that started before that time and every result with ``under`` set,
-and sums the counts of the following 32 ramps. The word of each code is
+``test_mode`` high, sets ``ramps32`` high, draws a current I_force out of
+``itest`` with a current sink to vss, in the direction in which the
+photocurrent leaves ``pd``, and sets ``test_code`` to each code in turn,
+from 12 down to 0, because at the high codes the gate settles within
+milliseconds from any earlier state. At each code it waits for the settle
+time given below, discards every result that started before that time and
+every result with ``under`` set, and sums the counts of the following 32
+ramps. The word of each code is
 
     G[k] = I_force[k] * (count[k] / N - D),
 
 in ampere clocks, where N is the number of ramps summed and D = 0.2097
-clocks is the dead time of section 7. ``test_mode`` is then released and
-``itest`` left open or tied to vss.
+clocks is the design constant of section 7. ``test_mode`` is then released
+and ``itest`` left open or tied to vss.
 
-The forced current puts the mirror output at 3 nA, the middle of the
-window. The tester path may leak at most 0.1% of the forced current, which
-moves the word by at most 0.1% (23 fA at k = 0 moved it by 0.098% on the
-model in ``make test``). The force current, settle time and the leakage
-allowed at each code are given below.
+The mirror's input is a PMOS diode from vdd, so current can only leave
+``itest``, from vdd through the mirror: a current pushed into the pin is
+not mirrored. The forced current puts the mirror output at 3 nA, the middle of the window. The
+tester path may leak at most 0.1% of the forced current, which moves the
+word by at most 0.1% (23 fA at k = 0 moved it by 0.098% on the model in
+``make test``). The force current, settle time and the leakage allowed at
+each code are given below.
 
 ====  ===============  ==========  ===============
 k     I_force          Settle, s   Leakage allowed
@@ -301,7 +320,17 @@ k     I_force          Settle, s   Leakage allowed
 ====  ===============  ==========  ===============
 
 The settle time is 2 s (16 pA / I_force)^0.8, seven time constants of the
-gate, and the first code waits at least 0.1 s after power-up. The
+gate, and the first code waits at least 0.1 s after power-up. The settle
+times hold with 5 pF on ``itest``, as in every run of the project. In test
+mode ``itest`` joins the common gate, so the tester's capacitance adds to
+the gate's own, and every settle time grows in proportion to the gate's
+capacitance plus the tester's. At k = 0 the gate holds about 102 pF of
+its own (104.2 pF with the photodiode's 2 pF at 16 pA and tt, tau bench
+on the extracted array, ranging run document, section 7), so 100 pF on
+``itest``, which a probe card and its cable can reach, makes the k = 0
+settle time about 1.9 times as long. A tester with more than 5 pF on
+``itest`` scales each wait by (C_gate + C_tester) / (C_gate + 5 pF); a
+shorter wait leaves part of each code's gate step in its word. The
 procedure runs as a cocotb test against the model (``tester/procedure.py``,
 run by ``make test``).
 
@@ -320,16 +349,21 @@ code, the capacitance and the comparator's offset.
 
 Each ramp lasts C Vref / I_out plus a dead time, from the threshold
 crossing to the start of the next ramp (comparator delay, one-shot and
-reset), which does not scale with the current. D is that dead time at the
-typical corner, 6.4 us at 32.768 kHz (the model's parameter bench at tt,
-27 C and 1.8 V in the CI run of commit c6646ee gave 6.31 to 6.68 us over
-the ramp slopes of the window). It is a design constant, the same for
-every part. The simpler reading G[code] * N / count, with the words taken
-as I_force * count / N, holds the dead time right at the trim current only
-and reads up to 0.6% low at the fast edge of the window; on the records of
-the CI run of commit c6646ee, the constant brought the model's worst error
-at N = 32 from 0.59% to 0.24% and the transistors' from 0.32% to 0.20%
-(reading run document, section 8).
+reset), which does not scale with the current. D is a design constant,
+the same for every part: 6.4 us at 32.768 kHz, the dead time at tt, 27 C
+and 1.8 V of the core before its comparator and one-shot were drawn (the
+model's parameter bench in the CI run of commit c6646ee gave 6.31 to
+6.68 us over the ramp slopes of the window). The extracted core's dead
+time is longer. Its reset time row, which times the same interval, gives
+8.12 us at ss_cold (section 4), and at tt the drawn comparator's delay
+and one-shot's pulse in their own cells' rows add up to 7.99 us (CI run
+of commit b55cc60). The readings of section 4 were taken with D as given
+and meet every row. The simpler reading G[code] * N / count, with the
+words taken as I_force * count / N, holds the dead time right at the trim
+current only and reads up to 0.6% low at the fast edge of the window; on
+the records of the CI run of commit c6646ee, the constant brought the
+model's worst error at N = 32 from 0.59% to 0.24% and the transistors'
+from 0.32% to 0.20% (reading run document, section 8).
 
 8. Integration notes
 --------------------

@@ -4,7 +4,12 @@
 
 The ALC converts 16 pA to 128 nA of photodiode current into a range code and
 a period count for a SKY130 microcontroller. It runs from one 1.8 V supply
-(1.62 to 1.98 V, 0 to 70 C) with at most 100 nW of analog power.
+(1.62 to 1.98 V, 0 to 70 C). Its analog power is 82.49 nW at 1.8 V, 27 C,
+typical process and 1.6 nA of photocurrent (CI run of commit b55cc60),
+against the specification's limit of 100 nW, which binds at that point
+only. The project measures power at that point alone. Elsewhere the
+limit does not bound it: leakage and bias currents rise at the fast corner
+and with temperature, and there the power can exceed 100 nW.
 
 The photocurrent enters a reconfigurable PMOS mirror built from 160 unit
 cells, 32 on the input side and 128 on the output side. Each unit has its own
@@ -110,7 +115,14 @@ CPU minutes, so CI's time stays an open item. The reading bench took
 that each bench takes and the step study that proves it.
 
 The readings use the firmware formula of the datasheet, section 7, which
-takes a typical dead time of 6.4 us off each ramp (`tester/firmware.py`).
+takes a fixed dead time D of 6.4 us off each ramp (`tester/firmware.py`).
+D is a design constant taken from the core before its comparator and
+one-shot were drawn (model parameter bench at tt in the CI run of commit
+c6646ee). The extracted core's dead time is longer. Its reset time row,
+which times the same interval, gives 8.12 us at ss_cold, and at tt the
+drawn comparator's delay and one-shot's pulse in their own cells' rows
+add up to 7.99 us (CI run of commit b55cc60). Every reading row above was
+met with D as given.
 With the plain formula G[k] N / count the CI run of commit c6646ee read
 0.32% at most on transistors and 1.07% on the model, which missed the 1%
 stretch row at ss_cold, 70 C and 1.98 V (reading run document, section
@@ -142,11 +154,17 @@ Icarus, which answers in under a second.
     make convert
     make convert_model
 
-The model starts the common gate from its power-up value, about 0.5 V
-above its settled level, as the transistors do after a supply ramp, while
-the transistor bench starts from its operating point. At 0.9 nA the model
-therefore walks down to k = 5 before the gate has settled and converts
-there, 356 ms after reset, where the transistor bench ends at k = 6.
+After a supply ramp the array's gate capacitance couples the common gate
+to the rising supply, so the gate starts near the supply, well above its
+settled level. The model starts it 0.51 V above its settled level, the
+figure of the power-up run on the schematic core at tt (reset loop run
+document, section 9). That is less than a start near the supply, so the
+core gives its first result later than the model does. The power-up bench
+prints the extracted core's swing (`in_swing_mv`) in every sign-off run,
+but no figure of it is recorded in the documents yet. The transistor bench
+starts from its operating point. At 0.9 nA the model walks down to k = 5
+before the gate has settled and converts there, 356 ms after reset, where
+the transistor bench ends at k = 6.
 
 `make layout`, which CI runs as part of `make all`, draws every leaf cell
 and prints the centroids of the mirror array's groups and the comparator's
