@@ -17,7 +17,7 @@ run of commit b55cc60), against a limit of 100 nW at that point, which is
 the only point where the specification binds power and the only one where
 the project measures it. Elsewhere 100 nW is no bound: leakage and bias
 currents rise at the fast corner and with temperature, and there the power
-can exceed 100 nW. Its analog core is built from the kit's devices on
+may exceed 100 nW. Its analog core is built from the kit's devices on
 sky130A, and its conversion control is SystemVerilog for sky130_fd_sc_hd.
 
 The photocurrent enters a reconfigurable PMOS mirror of 160 unit cells, 32
@@ -258,21 +258,25 @@ conversion starts at once on the same range, so results follow each other
 every N ramps while the light is steady.
 
 At power-up the gate capacitance of the array couples the common gate to
-the rising supply, so the gate starts near the supply, well above its
-settled level, and the photocurrent alone must discharge it before the
-mirror carries its share. The project has timed the first result after
-power-up on the model only. The model starts the gate 0.51 V above its
+the rising supply, so the gate comes up above its settled level, and the
+photocurrent alone must discharge it before the mirror carries its share.
+On the extracted core, at k = 7 and 1.6 nA after a supply ramp of 100 us,
+the gate stood 0.512 V above its settled level at tt (1.428 V against
+0.916 V), 0.539 V at ss_cold and 0.498 V at ff_hot (power-up bench in the
+CI run of commit 9c9e0d9). The model starts the gate 0.51 V above its
 settled level, the figure of the power-up run on the schematic core at tt
-(reset loop run document, section 9), which is less than a start near the
-supply. On the model the first result at 16 pA comes 6.13 s after reset, on
-k = 0 and already settled, since the next eleven results read the same
-count within one clock. At 0.9 nA the model walks down to k = 5 before the
-gate has settled and gives its first result 356 ms after reset. Both
-figures come from the model with its typical parameters at commit b01bc37
-(``vvp -n build/model/convert.vvp +current=16e-12 +results=12`` and ``make
-convert_model``). The core's first results come later than these figures,
-because its photocurrent must first discharge the gate from nearer the
-supply.
+(reset loop run document, section 9), which the extracted core repeats at
+that point. The start at other codes and currents and after other supply
+ramps has not been run, and the first result after power-up has been
+timed on the model only. On the model the first result at 16 pA comes
+6.13 s after reset, on k = 0 and already settled, since the next eleven
+results read the same count within one clock. At 0.9 nA the model walks
+down to k = 5 before the gate has settled and gives its first result
+356 ms after reset. Both figures come from the model with its typical
+parameters at commit b01bc37 (``vvp -n build/model/convert.vvp
++current=16e-12 +results=12`` and ``make convert_model``); they are not
+the core's, whose first result at 16 pA depends on a start that has not
+been run.
 
 6. Tester procedure
 -------------------

@@ -39,8 +39,9 @@ module alc_model (
   real step_mode_in;         // gate step on entering test mode, V
   real step_mode_out;        // gate step on leaving test mode, V
   real gate_start;           // gate above its settled value at power-up, V;
-                             // 0.51 is the schematic core's figure at tt, and
-                             // the drawn core's gate starts nearer the supply
+                             // 0.51 is the power-up bench's figure at tt,
+                             // k = 7 and 1.6 nA, on the schematic core and
+                             // on the extracted one alike
 
   task automatic defaults;
     real typical_cap [CODES] = '{11.698e-12, 11.379e-12, 11.082e-12, 10.834e-12, 10.715e-12,

@@ -27,8 +27,8 @@ DETECT_CLOCKS = 4
 # (0.22 to 0.28 s at 16 pA over the corners, falling about as I^-0.8) spans
 # tens of ramps at low currents. The wait holds at least seven of them, so
 # that a 12% step settles within 0.01%. At power-up the model starts the
-# gate 0.51 V off, the schematic core's figure, and needs some 16 of them;
-# the core's gate starts nearer the supply and needs more.
+# gate 0.51 V off, as the core's power-up bench gives at k = 7 and 1.6 nA,
+# and needs some 16 of them.
 SETTLE_S = 2.0
 SETTLE_AT = 16e-12
 POWER_UP_S = 6.0

@@ -9,7 +9,7 @@ typical process and 1.6 nA of photocurrent (CI run of commit b55cc60),
 against the specification's limit of 100 nW, which binds at that point
 only. The project measures power at that point alone. Elsewhere the
 limit does not bound it: leakage and bias currents rise at the fast corner
-and with temperature, and there the power can exceed 100 nW.
+and with temperature, and there the power may exceed 100 nW.
 
 The photocurrent enters a reconfigurable PMOS mirror built from 160 unit
 cells, 32 on the input side and 128 on the output side. Each unit has its own
@@ -155,16 +155,16 @@ Icarus, which answers in under a second.
     make convert_model
 
 After a supply ramp the array's gate capacitance couples the common gate
-to the rising supply, so the gate starts near the supply, well above its
-settled level. The model starts it 0.51 V above its settled level, the
-figure of the power-up run on the schematic core at tt (reset loop run
-document, section 9). That is less than a start near the supply, so the
-core gives its first result later than the model does. The power-up bench
-prints the extracted core's swing (`in_swing_mv`) in every sign-off run,
-but no figure of it is recorded in the documents yet. The transistor bench
-starts from its operating point. At 0.9 nA the model walks down to k = 5
-before the gate has settled and converts there, 356 ms after reset, where
-the transistor bench ends at k = 6.
+to the rising supply, so the gate comes up above its settled level. On the
+extracted core at k = 7 and 1.6 nA it stood 0.512 V above it at tt
+(power-up bench in the CI run of commit 9c9e0d9), and the model starts it
+0.51 V above, the figure of the power-up run on the schematic core at tt
+(reset loop run document, section 9). The start at other codes and
+currents has not been run, so the model's first-result times are the
+model's alone. The transistor bench starts from its operating point. At
+0.9 nA the model walks down to k = 5 before the gate has settled and
+converts there, 356 ms after reset, where the transistor bench ends at
+k = 6.
 
 `make layout`, which CI runs as part of `make all`, draws every leaf cell
 and prints the centroids of the mirror array's groups and the comparator's
