@@ -299,11 +299,11 @@ and ``itest`` left open or tied to vss.
 
 The mirror's input is a PMOS diode from vdd, so current can only leave
 ``itest``, from vdd through the mirror: a current pushed into the pin is
-not mirrored. The forced current puts the mirror output at 3 nA, the middle of the window. The
-tester path may leak at most 0.1% of the forced current, which moves the
-word by at most 0.1% (23 fA at k = 0 moved it by 0.098% on the model in
-``make test``). The force current, settle time and the leakage allowed at
-each code are given below.
+not mirrored. The forced current puts the mirror output at 3 nA, the
+middle of the window. The tester path may leak at most 0.1% of the forced
+current, which moves the word by at most 0.1% (23 fA at k = 0 moved it by
+0.098% on the model in ``make test``). The force current, settle time and
+the leakage allowed at each code are given below.
 
 ====  ===============  ==========  ===============
 k     I_force          Settle, s   Leakage allowed
