@@ -294,12 +294,15 @@ aimed at the shortest bench that catches it. The one-shot's wide timing
 capacitor fails reset_time on the reset bench, one run at ss_cold, which
 now takes 0.5 CPU minutes with a 10 us largest step in place of 20 ns
 steps throughout. The ramps32 slip fails the logic bench in Icarus. The
-single test switch must move a figure of the model, and it fails
-reading_model through 12 model_sweep runs. The model agreement row at
-1.6 nA does not see it, because the switch's leakage is about 0.06% of that
-current, so it keeps the model sweep, whose runs are now about 2.4 times
-cheaper. The drawn array's fault fails LVS. The configuration lists the
-benches longest first.
+single test switch must move a figure of the model. The model agreement
+row at 1.6 nA does not see it, because the switch's leakage is about 0.06%
+of that current, so it is caught by the model sweep. It first failed
+reading_model, whose 12 runs the fault check ran two at a time, so that
+this fault alone took 1,917 s of wall time in the CI run of 9c9e0d9. It
+now fails reading_model_hot, the one point of reading_model at ff_hot,
+70 C and 1.98 V, where the test path leaks most. On a patched copy that
+point read 4.08% against 2%. The drawn array's fault fails LVS. The
+configuration lists the benches longest first.
 
 7. CPU time and the budget
 --------------------------
