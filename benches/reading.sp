@@ -26,6 +26,7 @@ set num_threads=1
 * k = 7 they also need up to 500 Newton iterations a step (itl1, 100 by
 * default) for the gmin stepping to complete. Stepping gmin in 20 fixed
 * steps solved that point too, but failed on three mismatch samples at tt.
+* reset restores the options, so both are set again after every reset.
 * At ff, 0 C and 1.98 V the operating point still failed every gmin and
 * source step and fell back to a transient one, which lost the ramp's
 * preset, at k = 12 and, with every leaf cell extracted, at k = 7 and 2 nA.
@@ -48,43 +49,20 @@ set row_vdd  = "$&row_vdd"
 set row_temp = "$&row_temp"
 destroy all
 
-* Codes, mode and currents change by alter, so the circuit is parsed once.
-* Each transient still starts from its own operating point with the ramp's
-* preset, and the options that the code needs are set every time. Newton
-* then starts from the last transient's end, fails in normal mode and hands
-* over to gmin stepping, so ngspice reports "Too many iterations" at the
-* first pause of those transients. At tt, 0 C and 1.62 V and at ff_hot,
-* 0 C and 1.98 V every reading error moved by less than 0.0002 points
-* against a reset before each transient, and no operating point fell back.
-
 * trim in test mode at 27 C and 1.8 V, output mid-range at 3 nA
-alter vsupply dc = 1.8
-alter vtm dc = 1.8
-alter rtie = 1e18
-alter iphoto dc = 0
-set level = 1.8
+alterparam vdd = 1.8
+alterparam test = 1
+alterparam iph = 0
 foreach k 0 7 12
-  foreach n 0 1 2 3 4
-    if $k - 7 > $n
-      alter vsi{$n} dc = $level
-    else
-      alter vsi{$n} dc = 0
-    end
-  end
-  foreach n 0 1 2 3 4 5 6
-    if 7 - $k > $n
-      alter vso{$n} dc = $level
-    else
-      alter vso{$n} dc = 0
-    end
-  end
+  alterparam code = $k
   let trim = 3e-9 / 2^(7 - $k)
-  alter itester dc = $&trim
+  alterparam itst = $&trim
+  reset
+  option rshunt = 1e15
+  option itl1 = 500
   option temp = 27
   if $k >= 7
     option gmin = 1e-14
-  else
-    option gmin = 1e-15
   end
   * Room for two pulses of 3 nA on 12.6 pF (MIM high at ss) after the
   * preset, with the few per cent of a mismatch sample's mirror and offset;
@@ -112,34 +90,20 @@ foreach k 0 7 12
 end
 
 * normal mode at both ends of each range
-alter vsupply dc = $row_vdd
-alter vtm dc = 0
-alter rtie = 100
-alter itester dc = 0
-set level = $row_vdd
+alterparam vdd = $row_vdd
+alterparam test = 0
+alterparam itst = 0
 foreach k 0 7 12
-  foreach n 0 1 2 3 4
-    if $k - 7 > $n
-      alter vsi{$n} dc = $level
-    else
-      alter vsi{$n} dc = 0
-    end
-  end
-  foreach n 0 1 2 3 4 5 6
-    if 7 - $k > $n
-      alter vso{$n} dc = $level
-    else
-      alter vso{$n} dc = 0
-    end
-  end
   foreach end 2 4
+    alterparam code = $k
     let photo = $end * 1e-9 / 2^(7 - $k)
-    alter iphoto dc = $&photo
+    alterparam iph = $&photo
+    reset
+    option rshunt = 1e15
+    option itl1 = 500
     option temp = $row_temp
     if $k >= 7
       option gmin = 1e-14
-    else
-      option gmin = 1e-15
     end
     * Room for two pulses with 12.6 pF on the ramp at ss_cold (MIM high and
     * the drawn group straps at k = 0); 1.3 ramps of 10 pF cut the second.
