@@ -15,6 +15,7 @@ SOURCES = {
     "reading_model":          "model",
     "reading_model_mismatch": "model",
     "reading_model_stretch":  "model",
+    "reading_model_hot":      "model",
     "model_agreement":        "model against extracted core",
     "logic_bench":            "RTL and model",
     "logic_reset":            "RTL",

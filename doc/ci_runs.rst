@@ -449,3 +449,55 @@ CI is therefore inside its 120-minute limit on 8 cores, but not inside the
 30 minutes and 200 CPU minutes of the plan, and on 2 cores it would take
 about 150 minutes. The ``ci_time`` row stays on the open list with these
 figures.
+
+8. Host speed and the 120-minute limit
+--------------------------------------
+
+The CI run of commit 9c9e0d9 took 145 minutes and 882.9 CPU minutes on
+the project's present 8-core host, with the same decks and netlists as the
+run of b55cc60 (51 minutes and 302.4 CPU minutes) on an earlier host. Its
+reading bench took 355.9 CPU minutes against 118.2, its spec check 6,539 s
+of wall time and its faults 1,919 s. On the project's CI machine the same
+commit was stopped at the limit of 7,200 s, after a spec check of 6,182 s.
+The single test switch fault alone took 1,917 s there, because the fault
+check ran its twelve model_sweep runs two at a time.
+
+Single runs on this host, each by ``ngspice -b`` on a copy of a deck of that
+CI run with the settings file that signoff writes beside its decks, show
+where a reading transient's time goes. The core's netlist holds 854 kit
+transistors and takes 2.75 s and 720 MB to read. The k = 7 trim at tt held
+2,866 time points, 826 of them rejected, and 8,461 Newton iterations in
+43.7 s of analysis, 28.6 s of it device evaluation. Two such runs side by
+side took 65.3 and 63.3 s each, so a simulator on this host slows down by
+about half once others run beside it, which accounts for much of the step
+from one host to the other. A larger iteration limit per step (``itl4 =
+40``) gave the same points and iterations, since the rejected steps come
+from the truncation error and not from Newton, and device bypass
+(``option bypass=1``) gave no gain. The first 3 ms of the chip bench's high
+case at tt held 3,846 time points and 16,553 iterations in 154.8 s, 9.3 ms
+an iteration against 5.2 ms in the reading transient.
+
+Two more attempts followed, neither of which changes a step or a circuit:
+
+5. The reading bench set its codes, mode and currents by ``alter`` and
+   parsed the core once a run in place of ten times. Its figures moved by
+   at most 0.00011 points (``signoff sim`` at tt, 0 C and 1.62 V and at
+   ff_hot, 0 C and 1.98 V), but without the reset every Newton iteration
+   took about 40% longer. On copies of the tt deck run side by side, the
+   k = 0 trim took 9.0 ms an iteration with the reset and 12.3 ms without,
+   and the normal-mode transient at k = 0 and 2 nA 9.6 ms against 13.9 ms,
+   at nearly the same number of iterations. The reading runs of a CI run
+   on that deck took 15.5 to 17.8 minutes each against 9.9 to 13.1, so
+   the run was stopped and the change reverted.
+6. The single test switch fault now fails the own row reading_model_hot,
+   the one point of reading_model at ff_hot, 70 C and 1.98 V, where the
+   test path leaks most and a patched copy read 4.08% in one run. The
+   power-up rows stand ahead of the leakage rows, so that their 16-minute
+   runs start earlier. The new row shares its run with reading_model, so
+   the spec check still ran 32 model_sweep runs. In the CI run of commit
+   0e2e8ce on this host the fault took 6.0 CPU minutes and the faults
+   check 360 s of wall time, against 1,919 s, and the spec check 6,312 s
+   against 6,539 s. CI took 116 minutes and 834.0 CPU minutes in all,
+   inside the 120-minute limit on this host by 4 minutes, and still far
+   over the budget of 200 CPU minutes. The reading bench took 383.9 CPU
+   minutes, model_sweep 156.9 and the chip bench 147.0.

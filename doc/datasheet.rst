@@ -139,9 +139,10 @@ capacitance-only extraction, from the RTL or from the routed netlist of the
 conversion control. The wire loads between the cells are estimates, since
 the top level is not drawn yet. The logic and flow rows run once and stand
 under tt. Every figure of the table comes from the CI run of commit
-b55cc60 (``.ci/run`` on a fresh clone with an empty HOME, which runs
-``signoff run signoff/alc.toml``). The table is printed by ``python3
-doc/characteristics.py build/signoff/alc signoff/alc.limits.toml
+0e2e8ce (``.ci/run`` on a fresh clone with an empty HOME, which runs
+``signoff run signoff/alc.toml``), and every row that the CI run of
+b55cc60 also held gave the same figure there. The table is printed by
+``python3 doc/characteristics.py build/signoff/alc signoff/alc.limits.toml
 signoff/alc.toml`` from that run folder.
 
 ======================  ===============  =========  =========  ========  ======  ============================
@@ -168,11 +169,12 @@ flow_violations         at most 0        0                               1      
 reading_stretch         at most 1 %      0.2052     0.1855     0.229     12      extracted core
 reading_model_stretch   at most 1 %      0.7525     0.7134     0.7936    12      model
 noise_stretch           at most 0.2 %    0.02069    0.02445    0.02282   3       extracted core
+powerup_reset           at most 3 us     2.704      2.741      2.709     3       extracted core
+powerup_period          at most 1 %      0.005054   0.005693   0.002538  3       extracted core
 in_leakage              within ±40 fA                          9.201     13      extracted core
 ramp_leakage            within ±2000 fA                        537.3     13      extracted core
 supply_gain             at most 0.2 %    0.006951   0.007      0.007085  12      extracted core
-powerup_reset           at most 3 us     2.704      2.741      2.709     3       extracted core
-powerup_period          at most 1 %      0.005054   0.005693   0.002538  3       extracted core
+reading_model_hot       at most 2 %                            0.7936    1       model
 ======================  ===============  =========  =========  ========  ======  ============================
 
 The reading rows use the firmware formula of section 7. At N = 4 one clock
