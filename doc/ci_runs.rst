@@ -301,8 +301,9 @@ reading_model, whose 12 runs the fault check ran two at a time, so that
 this fault alone took 1,917 s of wall time in the CI run of 9c9e0d9. It
 now fails reading_model_hot, the one point of reading_model at ff_hot,
 70 C and 1.98 V, where the test path leaks most. On a patched copy that
-point read 4.08% against 2%. The drawn array's fault fails LVS. The
-configuration lists the benches longest first.
+point read 4.08% against 2%. The drawn array's fault fails LVS. In the
+CI run of 9c9e0d9 the runs started in the order of the rows, not of the
+benches.
 
 7. CPU time and the budget
 --------------------------

@@ -112,8 +112,8 @@ CPU minutes in all, against the aim of 30 minutes and the budget of 200
 CPU minutes, so CI's time stays an open item. The reading bench took
 118.2 CPU minutes and the planted faults 22.7. On the project's present
 8-core host the CI run of commit 0e2e8ce took 116 minutes and 834.0 CPU
-minutes, the reading bench 383.9, because a simulator there slows by about
-half once others run beside it. The design review, section
+minutes, the reading bench 383.9. A simulator there slows by about half
+once others run beside it. The design review, section
 5, and the CI cost run document, section 7, give the CPU table, the step
 that each bench takes and the step study that proves it.
 
